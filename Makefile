@@ -1,0 +1,65 @@
+# eldstep_ldo build and checks
+
+BUILD := build
+COSIM := $(BUILD)/cosim/ldo_seq_cosim.so
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+PYTHON ?= python3
+
+.PHONY: all cosim dac wake logic-reset unit signoff test clean
+
+all: cosim
+
+# SEQUENCER FOR D_COSIM
+# vlnggen names the library after the first .v file and writes it to the current folder.
+$(COSIM): rtl/ldo_seq.sv cosim/ldo_seq_cosim.v
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module ldo_seq_cosim \
+		../../rtl/ldo_seq.sv ../../cosim/ldo_seq_cosim.v > vlnggen.log 2>&1 \
+		|| (tail -30 vlnggen.log; exit 1)
+	test -f $(COSIM)
+
+cosim: $(COSIM)
+
+# GENERATED NETLIST
+dac:
+	$(PYTHON) tools/gen_ldo_dac.py spice/ldo_dac.spice
+
+# MAIN JOB: THE WAKE AT TYPICAL
+wake: $(COSIM)
+	signoff sim signoff/eldstep_ldo.toml wake --corner tt --at iload=0.005
+	$(PYTHON) tools/plot_wake.py $(BUILD)/signoff/eldstep_ldo.sim.wake/spec/wake/tt_iload_0.005/wake.dat \
+		$(BUILD)/wake_tt_5ma.png
+
+# SEQUENCER RESET TEST IN ICARUS
+logic-reset:
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/reset.vvp rtl/ldo_seq.sv tests/logic/ldo_seq_reset_tb.sv
+	vvp -n $(BUILD)/logic/reset.vvp
+
+# TESTS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(COSIM)
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config > $(BUILD)/signoff_$$(basename $$config .toml).log 2>&1; \
+		code=$$?; \
+		cat $(BUILD)/signoff_$$(basename $$config .toml).log; \
+		last=$$(tail -n 1 $(BUILD)/signoff_$$(basename $$config .toml).log); \
+		case "$$last" in \
+			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$code -eq 0 ] || status=1 ;; \
+			*) status=1 ;; \
+		esac; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,122 @@
+eldstep_ldo loop gain by Tian's injection at the feedback input
+.csparam supply={vdd}
+
+* SUPPLY, REFERENCE AND ISLAND
+vsupply vin_source 0 {vdd}
+rsupply vin_source vin 0.5
+vreference vref_source 0 0.6
+rreference vref_source vref 100
+creference vref 0 10p
+rload vout 0 {1.2/iload}
+cload vout 0 1n
+
+* STATIC CONTROLS
+ven en_source 0 {vdd}
+ren en_source en 1k
+vseg1 seg1_source 0 0
+rseg1 seg1_source seg1 1k
+vseg0 seg0_source 0 0
+rseg0 seg0_source seg0 1k
+vtap1 tap1_source 0 0
+rtap1 tap1_source tap1 1k
+vtap0 tap0_source 0 0
+rtap0 tap0_source tap0 1k
+vhold hold_source 0 0
+rhold hold_source hold 1k
+vref_sel ref_sel_source 0 {vdd}
+rref_sel ref_sel_source ref_sel 1k
+vpark park_source 0 0
+rpark park_source park 1k
+vbleed bleed_source 0 0
+rbleed bleed_source bleed 1k
+
+* REGULATOR, WITH THE FEEDBACK NET BROKEN FOR THE PROBE
+* Same blocks and wire loads as spice/eldstep_ldo.spice; the feedback wire load sits on the EA side.
+xbias vin 0 en ib_ea ib_pass bias_ok ldo_bias
+xdac vin 0 vref seg1 seg0 tap1 tap0 dac_out ldo_dac
+xmux vin 0 vref dac_out hold ref_sel ref_ea ldo_mux
+xea vin 0 ref_ea fb_ea gate ib_ea ldo_ea
+xpass vin 0 vout gate fb_divider ib_pass hold park bleed ldo_pass
+cw_dac dac_out 0 15f
+cw_ref ref_ea 0 30f
+cw_fb fb_ea 0 30f
+cw_ib_ea ib_ea 0 30f
+cw_ib_pass ib_pass 0 45f
+cw_vref vref 0 45f
+
+* TIAN PROBE
+vinject fb_ea fb_divider dc 0 ac 1
+iinject 0 fb_divider dc 0 ac 0
+
+.control
+* Each state: voltage injection, then current injection at the same operating point.
+* T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(fb_divider) / v(fb_ea), Ti = (1 - ir) / ir,
+* ir = -i(vinject), the injected current that flows on into the EA side.
+* Results cross analyses as set variables, because each analysis opens a new plot.
+let state = 0
+let worst_sign = 1
+while state < 3
+  if state = 0
+    alter vref_sel dc = supply
+    alter vbleed dc = 0
+    alter vtap1 dc = 0
+  end
+  if state = 1
+    alter vref_sel dc = 0
+    alter vbleed dc = supply
+    alter vtap1 dc = 0
+  end
+  if state = 2
+    alter vtap1 dc = supply
+  end
+  op
+  let vout_op = v(vout)
+  set vout_text = "$&vout_op"
+  alter vinject acmag = 1
+  alter iinject acmag = 0
+  ac dec 20 10 100meg
+  let tv = -v(fb_divider) / v(fb_ea)
+  set voltage_plot = $curplot
+  alter vinject acmag = 0
+  alter iinject acmag = 1
+  ac dec 20 10 100meg
+  let ir = -i(vinject)
+  let ti = (1 - ir) / ir
+  let loop_gain = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
+  let gain_db = db(loop_gain)
+  let phase_deg = 180 / pi * cph(loop_gain)
+  meas ac crossover when gain_db = 0 fall = 1
+  meas ac crossover_phase find phase_deg at = crossover
+  let margin = 180 + crossover_phase
+  let dc_db = gain_db[0]
+  let dc_real = real(loop_gain[0])
+  let crossover_khz = crossover / 1e3
+  if dc_real < 0
+    let worst_sign = -1
+  end
+  if state = 0
+    set nm_margin = "$&margin"
+    echo "nm_vout_v = $vout_text"
+    echo "nm_dc_gain_db = $&dc_db"
+    echo "nm_crossover_khz = $&crossover_khz"
+  end
+  if state = 1
+    set ss0_margin = "$&margin"
+    echo "ss0_vout_v = $vout_text"
+    echo "ss0_pm_deg = $&margin"
+    echo "ss0_crossover_khz = $&crossover_khz"
+  end
+  if state = 2
+    set ss3_margin = "$&margin"
+    echo "ss3_vout_v = $vout_text"
+    echo "ss3_pm_deg = $&margin"
+    echo "ss3_crossover_khz = $&crossover_khz"
+  end
+  let state = state + 1
+end
+let ss_worst = min($ss0_margin, $ss3_margin)
+echo "pm_deg = $nm_margin"
+echo "ss_pm_deg = $&ss_worst"
+echo "dc_sign = $&worst_sign"
+.endc
+.end

@@ -1,0 +1,262 @@
+#!/usr/bin/env python3
+"""Figures of the eldstep_ldo benches, computed from the tables that the decks write with wrdata."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+VOUT_NOMINAL = 1.2
+CODES = 16
+LSB = VOUT_NOMINAL / CODES
+REGULATION_BAND = 0.02
+GOOD_STEP = (0.5, 1.5)
+
+
+class MeasureError(Exception):
+    """A figure that cannot be computed from the data given."""
+
+
+# READING
+
+def read_table(path, needed):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    table = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in needed if name.lower() not in table]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+    time = table[needed[0].lower()]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return table
+
+
+# WAVEFORM HELPERS
+
+def first_crossing(time, value, level, rising=True, after=None):
+    """Time of the first crossing of level, linearly interpolated."""
+    start = 0 if after is None else np.searchsorted(time, after)
+    above = value[start:] >= level
+    if rising:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(edges) == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level}")
+    index = start + edges[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def logic(value, supply):
+    return value > supply / 2
+
+
+def decode_codes(seg1, seg0, tap1, tap0, supply):
+    """Ramp code k from the registered Gray outputs (seg = G3 G2, tap = T1 T0, T1 = G1 ^ G3 ^ G2)."""
+    g3 = logic(seg1, supply).astype(int)
+    g2 = logic(seg0, supply).astype(int)
+    t1 = logic(tap1, supply).astype(int)
+    g0 = logic(tap0, supply).astype(int)
+    g1 = t1 ^ g3 ^ g2
+    b3 = g3
+    b2 = b3 ^ g2
+    b1 = b2 ^ g1
+    b0 = b1 ^ g0
+    return 8 * b3 + 4 * b2 + 2 * b1 + b0
+
+
+def code_ends(time, codes, active):
+    """For each code, the last sample index at which it is shown while active; None if never shown."""
+    ends = [None] * CODES
+    for code in range(CODES):
+        shown = np.nonzero(active & (codes == code))[0]
+        if len(shown):
+            ends[code] = shown[-1]
+    return ends
+
+
+def settled_levels(time, vout, codes, active):
+    """VOUT at the end of each code, just before the next change; NaN where a code never appears."""
+    ends = code_ends(time, codes, active)
+    return np.array([vout[end] if end is not None else math.nan for end in ends])
+
+
+def step_sizes(baseline, levels):
+    """Step k in LSB: code k's settled level less the one before it (step 0 from the level before the ramp)."""
+    previous = np.concatenate(([baseline], levels[:-1]))
+    return (levels - previous) / LSB
+
+
+def count_good_steps(steps):
+    good = (steps >= GOOD_STEP[0]) & (steps <= GOOD_STEP[1])
+    return int(np.sum(good & np.isfinite(steps)))
+
+
+def regulation_time(time, vout, start):
+    """Time after start at which VOUT enters the 2% band for the last time; fails if it ends outside."""
+    low = VOUT_NOMINAL * (1 - REGULATION_BAND)
+    high = VOUT_NOMINAL * (1 + REGULATION_BAND)
+    inside = (vout >= low) & (vout <= high)
+    if not inside[-1]:
+        raise MeasureError(f"VOUT ends at {vout[-1]:.4f} V, outside {low:.3f} to {high:.3f} V")
+    outside = np.nonzero(~inside)[0]
+    if len(outside) == 0:
+        raise MeasureError("VOUT is inside the band from the start, so the wake was not seen")
+    index = outside[-1]
+    level = low if vout[index] < low else high
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = vout[index], vout[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0) - start
+
+
+def window_mean(time, value, start, stop):
+    chosen = (time >= start) & (time <= stop)
+    if np.sum(chosen) < 2:
+        raise MeasureError(f"fewer than two samples from {start} to {stop}")
+    return float(np.trapezoid(value[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0]))
+
+
+# BENCH FIGURES
+
+WAKE_COLUMNS = ["time", "v(en)", "v(vout)", "v(seg1)", "v(seg0)", "v(tap1)", "v(tap0)",
+                "v(bleed)", "v(ready)", "iin", "iload"]
+
+
+def wake_figures(table, supply):
+    time = table["time"]
+    vout = table["v(vout)"]
+    t_en = first_crossing(time, table["v(en)"], supply / 2)
+    ss = logic(table["v(bleed)"], supply)
+    ready = logic(table["v(ready)"], supply)
+    if not ss.any():
+        raise MeasureError("the sequencer never entered SS")
+    if not ready.any():
+        raise MeasureError("the sequencer never entered NM")
+    codes = decode_codes(table["v(seg1)"], table["v(seg0)"], table["v(tap1)"], table["v(tap0)"], supply)
+    ss_start = np.nonzero(ss)[0][0]
+    baseline = vout[ss_start - 1] if ss_start > 0 else vout[0]
+    levels = settled_levels(time, vout, codes, ss)
+    steps = step_sizes(baseline, levels)
+
+    ends = code_ends(time, codes, ss)
+    if ends[CODES - 2] is None:
+        raise MeasureError("code 14 never appeared, so the start of code 15 is unknown")
+    last_code_start = time[ends[CODES - 2] + 1]
+    final = window_mean(time, vout, time[-1] - 0.5e-6, time[-1])
+    after = time >= last_code_start
+    overshoot = max(0.0, float(np.max(vout[after]) - final))
+
+    after_en = time >= t_en
+    iin_peak = float(np.max(table["iin"][after_en]))
+    quiescent = window_mean(time, table["iin"] - table["iload"], time[-1] - 1e-6, time[-1])
+
+    figures = {
+        "t_reg_us": 1e6 * regulation_time(time, vout, t_en),
+        "overshoot_mv": 1e3 * overshoot,
+        "iin_peak_ma": 1e3 * iin_peak,
+        "iq_ua": 1e6 * quiescent,
+        "ramp_steps": count_good_steps(steps),
+        "vout_final_v": final,
+    }
+    for code, step in enumerate(steps):
+        figures[f"step_{code}_lsb"] = step
+    return figures
+
+
+TESTMODE_COLUMNS = ["time", "v(vout)", "v(seg1)", "v(seg0)", "v(tap1)", "v(tap0)", "v(bleed)"]
+
+
+def testmode_figures(table, supply):
+    time = table["time"]
+    ss = logic(table["v(bleed)"], supply)
+    if not ss.any():
+        raise MeasureError("the sequencer never entered SS")
+    codes = decode_codes(table["v(seg1)"], table["v(seg0)"], table["v(tap1)"], table["v(tap0)"], supply)
+    levels = settled_levels(time, table["v(vout)"], codes, ss)
+    if np.any(np.isnan(levels)):
+        missing = [str(code) for code in range(CODES) if math.isnan(levels[code])]
+        raise MeasureError(f"codes never shown: {', '.join(missing)}")
+    ideal = (np.arange(CODES) + 1) * LSB
+    errors = 1e3 * (levels - ideal)
+    figures = {"code_error_mv": float(np.max(np.abs(errors)))}
+    for code in range(CODES):
+        figures[f"vout_{code}_v"] = float(levels[code])
+    return figures
+
+
+def dnl(levels):
+    """Worst DNL in LSB over the 15 steps between the 16 codes, against the mean step."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (CODES,) or not np.all(np.isfinite(levels)):
+        raise MeasureError("DNL needs sixteen finite levels")
+    lsb = (levels[-1] - levels[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise MeasureError("the levels do not rise from code 0 to code 15")
+    steps = np.diff(levels) / lsb
+    return float(np.max(np.abs(steps - 1)))
+
+
+LEVELS_COLUMNS = TESTMODE_COLUMNS
+
+
+def levels_figures(table, supply):
+    figures = testmode_figures(table, supply)
+    levels = [figures[f"vout_{code}_v"] for code in range(CODES)]
+    return {"dnl_lsb": dnl(levels), **figures}
+
+
+# COMMAND LINE
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    """Run as a post step: the table is read from the run's folder, $SIGNOFF_DIR."""
+    if len(argv) != 3 or argv[1] not in ("wake", "testmode", "levels"):
+        print("usage: figures.py wake|testmode|levels TABLE", file=sys.stderr)
+        return 2
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[2])
+    try:
+        supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if math.isnan(supply):
+            raise MeasureError("SIGNOFF_VDD is not set")
+        if argv[1] == "wake":
+            figures = wake_figures(read_table(path, WAKE_COLUMNS), supply)
+        elif argv[1] == "testmode":
+            figures = testmode_figures(read_table(path, TESTMODE_COLUMNS), supply)
+        else:
+            figures = levels_figures(read_table(path, LEVELS_COLUMNS), supply)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

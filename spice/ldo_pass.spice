@@ -1,0 +1,75 @@
+* ldo_pass
+.subckt ldo_pass VIN VSS VOUT gate fb ib hold park bleed
+
+* PASS DEVICE
+* 2304 um at L 0.18 carries 5.1 mA at 0.42 V dropout with the gate at 0.62 V at ss_1v62_0c.
+* L 0.15 needs less than half the width but leaks about 200 uA at ff_1v98_85c with the gate
+* at VIN - 0.15 V, which the SS bleeder cannot absorb.
+xpass1 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
+xpass2 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
+xpass3 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
+xpass4 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
+xpass5 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
+xpass6 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
+xpass7 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
+xpass8 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
+* gate routing across the array, about 400 um of metal 2
+cw_gate gate VSS 60f
+
+* MILLER CAPACITOR
+* 4 x 2.99 pF, bottom plate on VOUT
+xcc1 gate VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+xcc2 gate VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+xcc3 gate VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+xcc4 gate VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+
+* FEEDBACK DIVIDER
+* 25 kOhm units, listed in drawing order with the upper and lower strings interleaved
+xrtop1 VOUT divider_top1 VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
+xrbot1 fb divider_bot1 VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
+xrtop2 divider_top1 divider_top2 VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
+xrbot2 divider_bot1 divider_bot2 VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
+xrtop3 divider_top2 divider_top3 VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
+xrbot3 divider_bot2 divider_bot3 VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
+xrtop4 divider_top3 fb VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
+xrbot4 divider_bot3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
+
+* CONTROL INVERTERS
+* minimum size, each drives two gates
+xhold_p hold_bar hold VIN VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xhold_n hold_bar hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xpark_p park_bar park VIN VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpark_n park_bar park VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
+
+* GATE PULL-UP
+* about 1 kOhm in all
+xpullup1 pullup_mid hold_bar VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xpullup2 gate park pullup_mid VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+
+* BIAS MIRROR
+* 4 um fingers at L 0.6, near weak inversion so the bleeder keeps its current down to 0.1 V
+xbias ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PARK
+* The replica gate sits about 0.24 V below the pass gate, across xpark_shift. A plain diode at
+* the 25 uA needed to slew the gate in time would park the pass device at several hundred uA.
+* The replica is switched at its source because a switch in series with the gate has only
+* 0.7 V of drive at ss_1v62_0c and let the gate move 150 mV under 5 uA of EA current.
+* drop 11 to 14 mV at 25 uA
+xpark_switch park_source park_bar VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+* same as one pass instance
+xreplica gate park_bottom park_source VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
+* 9.5 kOhm
+xpark_shift gate park_bottom VSS sky130_fd_pr__res_high_po w=1.41 l=40
+* sees 0.5 V or more of headroom
+xpark_sink_switch park_bottom park park_sink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10 x ib
+xpark_sink park_sink ib VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.6 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+
+* BLEEDER
+* switch drop under 10 mV at 100 uA
+xbleed_switch VOUT bleed bleed_sink VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7
+* 48 x ib, which gives 100 uA near 0.1 V where the low codes need it
+xbleed_sink bleed_sink ib VSS VSS sky130_fd_pr__nfet_01v8 w=192 l=0.6 nf=48 ad=55.68 as=55.68 pd=411.8 ps=411.8
+
+.ends ldo_pass

@@ -1,0 +1,194 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "post"))
+import figures  # noqa: E402
+
+SUPPLY = 1.8
+LSB = 0.075
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def gray_controls(code):
+    gray = code ^ (code >> 1)
+    g3, g2, g1, g0 = (gray >> 3) & 1, (gray >> 2) & 1, (gray >> 1) & 1, gray & 1
+    return g3, g2, g1 ^ g3 ^ g2, g0
+
+
+def synthetic_wake(levels, t_en=0.5e-6, ss_start=3e-6, step=1.25e-6, tau=0.1e-6,
+                   dt=5e-9, stop=30e-6, quiescent=60e-6, load=5e-3, bump=0.0):
+    """A wake as the deck writes it: VOUT settles on each code with time constant tau."""
+    time = np.arange(0, stop + dt / 2, dt)
+    en = np.where(time >= t_en, SUPPLY, 0.0)
+    target = np.zeros_like(time)
+    code = np.zeros_like(time, dtype=int)
+    ss = np.zeros_like(time, dtype=bool)
+    nm_start = ss_start + 16 * step
+    for k in range(16):
+        inside = (time >= ss_start + k * step) & (time < ss_start + (k + 1) * step)
+        target[inside] = levels[k]
+        code[inside] = k
+        ss |= inside
+    after = time >= nm_start
+    target[after] = levels[15]
+    code[after] = 15
+    vout = np.zeros_like(time)
+    for index in range(1, len(time)):
+        vout[index] = vout[index - 1] + (target[index] - vout[index - 1]) * (1 - math.exp(-dt / tau))
+    vout += bump * np.exp(-((time - nm_start - 0.3e-6) / 0.1e-6) ** 2)
+    controls = np.array([gray_controls(k) for k in code]) * SUPPLY
+    iload = vout / 1.2 * load
+    iin = iload + quiescent
+    iin[np.argmin(np.abs(time - 28e-6))] += 3e-3
+    return {
+        "time": time, "v(en)": en, "v(vout)": vout,
+        "v(seg1)": controls[:, 0], "v(seg0)": controls[:, 1],
+        "v(tap1)": controls[:, 2], "v(tap0)": controls[:, 3],
+        "v(bleed)": np.where(ss, SUPPLY, 0.0), "v(ready)": np.where(after, SUPPLY, 0.0),
+        "iin": iin, "iload": iload,
+    }
+
+
+def ideal_levels():
+    return (np.arange(16) + 1) * LSB
+
+
+# CODE DECODING
+
+def test_decode_every_code():
+    controls = np.array([gray_controls(k) for k in range(16)]) * SUPPLY
+    codes = figures.decode_codes(controls[:, 0], controls[:, 1], controls[:, 2], controls[:, 3], SUPPLY)
+    assert list(codes) == list(range(16))
+
+
+def test_decode_swapped_tap_bits_differ():
+    controls = np.array([gray_controls(k) for k in range(16)]) * SUPPLY
+    codes = figures.decode_codes(controls[:, 0], controls[:, 1], controls[:, 3], controls[:, 2], SUPPLY)
+    assert list(codes) != list(range(16))
+
+
+# WAKE
+
+def test_wake_known_ramp():
+    result = figures.wake_figures(synthetic_wake(ideal_levels()), SUPPLY)
+    assert result["ramp_steps"] == 16
+    assert result["step_0_lsb"] == pytest.approx(1.0, abs=0.01)
+    # code 15 starts at 3 + 15 x 1.25 us and the 0.1 us settling from 1.125 V needs ln(75/24)
+    expected = 3e-6 + 15 * 1.25e-6 + 0.1e-6 * math.log(75 / 24) - 0.5e-6
+    assert result["t_reg_us"] == pytest.approx(1e6 * expected, abs=0.02)
+    assert result["iq_ua"] == pytest.approx(60.0, rel=0.01)
+    assert result["iin_peak_ma"] == pytest.approx(8.06, rel=0.005)
+    assert result["overshoot_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_wake_lost_first_code():
+    levels = ideal_levels()
+    levels[0] = 0.3 * LSB
+    result = figures.wake_figures(synthetic_wake(levels), SUPPLY)
+    assert result["step_0_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert result["step_1_lsb"] == pytest.approx(1.7, abs=0.01)
+    assert result["ramp_steps"] == 14
+
+
+def test_wake_overshoot():
+    result = figures.wake_figures(synthetic_wake(ideal_levels(), bump=0.012), SUPPLY)
+    assert result["overshoot_mv"] == pytest.approx(12.0, abs=0.2)
+
+
+def test_wake_never_regulates():
+    levels = ideal_levels() * 0.9
+    with pytest.raises(figures.MeasureError):
+        figures.wake_figures(synthetic_wake(levels), SUPPLY)
+
+
+def test_wake_without_nm():
+    table = synthetic_wake(ideal_levels())
+    table["v(ready)"] = np.zeros_like(table["time"])
+    with pytest.raises(figures.MeasureError):
+        figures.wake_figures(table, SUPPLY)
+
+
+# TEST MODE
+
+def test_testmode_worst_code_both_orders():
+    for low_code, high_code in ((2, 9), (9, 2)):
+        levels = ideal_levels()
+        levels[low_code] -= 0.008
+        levels[high_code] += 0.005
+        result = figures.testmode_figures(synthetic_wake(levels), SUPPLY)
+        assert result["code_error_mv"] == pytest.approx(8.0, abs=0.05)
+        assert result[f"vout_{low_code}_v"] == pytest.approx(levels[low_code], abs=1e-4)
+
+
+# LEVELS
+
+def test_dnl_known_answer_both_orders():
+    for wide in (4, 11):
+        levels = ideal_levels().copy()
+        levels[wide:] += 0.25 * LSB
+        levels[-1] = levels[-2] + LSB * (1 - 0.25 / 14)
+        result = figures.dnl(levels)
+        assert result == pytest.approx(0.25, abs=0.03)
+
+
+def test_dnl_ideal_is_zero():
+    assert figures.dnl(ideal_levels()) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dnl_falling_levels_fail():
+    with pytest.raises(figures.MeasureError):
+        figures.dnl(ideal_levels()[::-1])
+
+
+# INPUTS
+
+def write_table(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_read_missing_file(tmp_path):
+    with pytest.raises(figures.MeasureError):
+        figures.read_table(str(tmp_path / "none.dat"), ["time"])
+
+
+def test_read_garbled_line(tmp_path):
+    path = tmp_path / "bad.dat"
+    path.write_text("time v(vout)\n0 0\n1e-9 zz\n")
+    with pytest.raises(figures.MeasureError):
+        figures.read_table(str(path), ["time", "v(vout)"])
+
+
+def test_read_missing_column(tmp_path):
+    path = tmp_path / "short.dat"
+    write_table(path, ["time", "v(vout)"], [[0, 1e-9], [0, 0.1]])
+    with pytest.raises(figures.MeasureError):
+        figures.read_table(str(path), ["time", "v(vout)", "iin"])
+
+
+def test_command_line_levels(tmp_path):
+    table = synthetic_wake(ideal_levels())
+    names = figures.LEVELS_COLUMNS
+    write_table(tmp_path / "levels.dat", names, [table[name] for name in names])
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", "figures.py"),
+                          "levels", "levels.dat"], env=environment, capture_output=True, text=True)
+    assert run.returncode == 0
+    printed = dict(line.split(" = ") for line in run.stdout.strip().splitlines())
+    assert float(printed["dnl_lsb"]) == pytest.approx(0.0, abs=0.01)
+    assert float(printed["vout_15_v"]) == pytest.approx(1.2, abs=1e-3)
+
+
+def test_command_line_missing_table(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", "figures.py"),
+                          "wake", "wake.dat"], env=environment, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert run.stdout == ""
