@@ -11,16 +11,17 @@ rload vout 0 {1.2/iload}
 cload vout 0 1n
 
 * CONTROLS
-* SS from the start with no clock: code 0 for 3 us, then one code every 2.5 us in Gray order
+* No clock. SD held until 0.9 us, SD waiting to 2 us, then SS with code 0 until 5.5 us
+* and one code every 2.5 us after it, in Gray order.
 ven en_source 0 pwl(0 0 0.2u 0 0.202u {vdd})
 ren en_source en 1k
-vhold hold_source 0 0
+vhold hold_source 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 rhold hold_source hold 1k
 vref_sel ref_sel_source 0 0
 rref_sel ref_sel_source ref_sel 1k
-vpark park_source 0 0
+vpark park_source 0 pwl(0 0 0.9u 0 0.902u {vdd} 2u {vdd} 2.002u 0)
 rpark park_source park 1k
-vbleed bleed_source 0 {vdd}
+vbleed bleed_source 0 pwl(0 0 2u 0 2.002u {vdd})
 rbleed bleed_source bleed 1k
 vseg1 seg1_source 0 pwl(0 0
 + 23.0u 0 23.002u {vdd})

@@ -4,7 +4,7 @@ eldstep_ldo output noise in NM, noiseless reference
 * SUPPLY, REFERENCE AND ISLAND
 vsupply vin_source 0 {vdd}
 rsupply vin_source vin 0.5
-vreference vref_source 0 0.6
+vreference vref_source 0 dc 0.6 ac 1
 rreference vref_source vref 100 noisy=0
 creference vref 0 10p
 rload vout 0 {1.2/iload}
@@ -31,6 +31,8 @@ vbleed bleed_source 0 0
 rbleed bleed_source bleed 1k
 
 xdut vin 0 vout vref en seg1 seg0 tap1 tap0 hold ref_sel park bleed bias_ok eldstep_ldo
+
+.options itl1=1000
 
 .control
 op

@@ -51,20 +51,28 @@ xpullup2 gate park pullup_mid VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.3
 xbias ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PARK
-* The replica gate sits about 0.24 V below the pass gate, across xpark_shift. A plain diode at
-* the 25 uA needed to slew the gate in time would park the pass device at several hundred uA.
+* The pass device is parked at about 0.3 mA (tt) into the VOUT clamp below, near what code 0
+* needs, because the EA moves the gate only about 0.15 V/us for a 37.5 mV error and a park at
+* the conduction edge lost code 0 (step 0 of 0.1 LSB at tt). The replica gate sits 0.1 V below
+* the pass gate, across xpark_shift.
 * The replica is switched at its source because a switch in series with the gate has only
 * 0.7 V of drive at ss_1v62_0c and let the gate move 150 mV under 5 uA of EA current.
 * drop 11 to 14 mV at 25 uA
 xpark_switch park_source park_bar VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 * same as one pass instance
 xreplica gate park_bottom park_source VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
-* 9.5 kOhm
-xpark_shift gate park_bottom VSS sky130_fd_pr__res_high_po w=1.41 l=40
+* 2.1 kOhm
+xpark_shift gate park_bottom VSS sky130_fd_pr__res_high_po w=1.41 l=8
 * sees 0.5 V or more of headroom
 xpark_sink_switch park_bottom park park_sink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 10 x ib
 xpark_sink park_sink ib VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.6 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+
+* VOUT CLAMP
+* On with the park. It holds VOUT under about 20 mV against the parked pass current and
+* empties a decap left charged by a short EN drop before SS starts.
+* about 15 Ohm at tt, at most 12 mA when it meets a charged 1 nF
+xclamp VOUT park VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43
 
 * BLEEDER
 * switch drop under 10 mV at 100 uA

@@ -113,6 +113,39 @@ def test_wake_without_nm():
         figures.wake_figures(table, SUPPLY)
 
 
+def synthetic_reentry(levels, vout_left=0.34, held_until=0.5e-6):
+    """NM at 1.2 V, EN low from 1 us to 1.1 us with VOUT left at vout_left, then a second wake
+    in which VOUT stays at vout_left until held_until (second-wake time)."""
+    second = synthetic_wake(levels, t_en=0.5e-6)
+    dt = second["time"][1] - second["time"][0]
+    first_time = np.arange(0, 1.1e-6, dt)
+    first = {name: np.full_like(first_time, values[-1]) for name, values in second.items()}
+    first["time"] = first_time
+    first["v(en)"] = np.where(first_time < 1e-6, SUPPLY, 0.0)
+    first["v(vout)"] = np.where(first_time < 1e-6, 1.2, vout_left)
+    first["v(ready)"] = np.where(first_time < 1e-6, SUPPLY, 0.0)
+    shifted = dict(second)
+    shifted["time"] = second["time"] + 0.6e-6
+    shifted["v(vout)"] = second["v(vout)"].copy()
+    shifted["v(vout)"][second["time"] <= held_until] = vout_left
+    return {name: np.concatenate((first[name], shifted[name])) for name in second}
+
+
+def test_reentry_second_ramp_only():
+    result = figures.reentry_figures(synthetic_reentry(ideal_levels(), vout_left=0.0), SUPPLY)
+    assert result["ramp_steps"] == 16
+    assert result["vout_at_reentry_v"] == pytest.approx(0.0, abs=1e-6)
+    assert result["t_reg_us"] == pytest.approx(21.36, abs=0.02)
+
+
+def test_reentry_charged_start_loses_step_0():
+    table = synthetic_reentry(ideal_levels(), vout_left=0.34, held_until=2.9975e-6)
+    result = figures.reentry_figures(table, SUPPLY)
+    assert result["vout_at_reentry_v"] == pytest.approx(0.34, abs=1e-6)
+    assert result["step_0_lsb"] < 0
+    assert result["ramp_steps"] == 15
+
+
 # TEST MODE
 
 def test_testmode_worst_code_both_orders():

@@ -31,8 +31,15 @@ vdrv out_drv 0 0.9
 
 .control
 
-* transfer curve
-dc vdiff -10m 10m 5u
+* transfer curve, coarse to find the offset, then fine around it
+dc vdiff -30m 30m 0.5m
+let vd = v(fb) - v(ref)
+meas dc offset_coarse find vd when v(out)=0.9
+let sweep_lo = offset_coarse - 2.5m
+let sweep_hi = offset_coarse + 2.5m
+set sweep_lo_s = "$&sweep_lo"
+set sweep_hi_s = "$&sweep_hi"
+dc vdiff $sweep_lo_s $sweep_hi_s 5u
 let vin_v = v(vin)[0]
 let vhi = vin_v - 0.15
 set vin_s = "$&vin_v"

@@ -186,6 +186,20 @@ def wake_figures(table, supply):
     return figures
 
 
+def reentry_figures(table, supply):
+    """Wake figures of the ramp that follows the first EN drop, with VOUT as EN returns."""
+    time = table["time"]
+    drop = first_crossing(time, table["v(en)"], supply / 2, rising=False)
+    keep = time >= drop
+    if np.sum(keep) < 2:
+        raise MeasureError("nothing recorded after EN drops")
+    after = {name: values[keep] for name, values in table.items()}
+    figures = wake_figures(after, supply)
+    back = first_crossing(after["time"], after["v(en)"], supply / 2)
+    figures["vout_at_reentry_v"] = float(np.interp(back, after["time"], after["v(vout)"]))
+    return figures
+
+
 TESTMODE_COLUMNS = ["time", "v(vout)", "v(seg1)", "v(seg0)", "v(tap1)", "v(tap0)", "v(bleed)"]
 
 
@@ -237,8 +251,8 @@ def print_figures(figures):
 
 def main(argv):
     """Run as a post step: the table is read from the run's folder, $SIGNOFF_DIR."""
-    if len(argv) != 3 or argv[1] not in ("wake", "testmode", "levels"):
-        print("usage: figures.py wake|testmode|levels TABLE", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in ("wake", "reentry", "testmode", "levels"):
+        print("usage: figures.py wake|reentry|testmode|levels TABLE", file=sys.stderr)
         return 2
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[2])
     try:
@@ -247,6 +261,8 @@ def main(argv):
             raise MeasureError("SIGNOFF_VDD is not set")
         if argv[1] == "wake":
             figures = wake_figures(read_table(path, WAKE_COLUMNS), supply)
+        elif argv[1] == "reentry":
+            figures = reentry_figures(read_table(path, WAKE_COLUMNS), supply)
         elif argv[1] == "testmode":
             figures = testmode_figures(read_table(path, TESTMODE_COLUMNS), supply)
         else:

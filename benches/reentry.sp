@@ -1,0 +1,65 @@
+eldstep_ldo re-entry with VOUT still charged
+.include ../spice/eldstep_ldo.spice
+.csparam load_current={iload}
+
+* SUPPLY, REFERENCE AND ISLAND
+vsupply vin_source 0 {vdd}
+rsupply vin_source vin 0.5
+vreference vref_source 0 0.6
+rreference vref_source vref 100
+creference vref 0 10p
+rload vout 0 {1.2/iload}
+cload vout 0 1n
+
+* TESTER INPUTS
+* A quick first ramp in test mode brings the part to NM by about 10 us. EN then drops for
+* 0.1 us at 14 us, and the second ramp runs from the normal divider.
+ven en_source 0 pwl(0 0 0.5u 0 0.502u {vdd} 14u {vdd} 14.002u 0 14.1u 0 14.102u {vdd})
+ren en_source en 1k
+cen en 0 20f
+vclock clk_source 0 pulse(0 {vdd} 0 2n 2n 37.0625n 78.125n)
+rclock clk_source clk 1k
+cclock clk 0 20f
+vtest test_source 0 pwl(0 {vdd} 9u {vdd} 9.002u 0)
+rtest test_source test 1k
+vstrobe strobe_source 0 pwl(0 0
++ 3.5u 0 3.502u {vdd} 3.65u {vdd} 3.652u 0
++ 3.8u 0 3.802u {vdd} 3.95u {vdd} 3.952u 0
++ 4.1u 0 4.102u {vdd} 4.25u {vdd} 4.252u 0
++ 4.4u 0 4.402u {vdd} 4.55u {vdd} 4.552u 0
++ 4.7u 0 4.702u {vdd} 4.85u {vdd} 4.852u 0
++ 5.0u 0 5.002u {vdd} 5.15u {vdd} 5.152u 0
++ 5.3u 0 5.302u {vdd} 5.45u {vdd} 5.452u 0
++ 5.6u 0 5.602u {vdd} 5.75u {vdd} 5.752u 0
++ 5.9u 0 5.902u {vdd} 6.05u {vdd} 6.052u 0
++ 6.2u 0 6.202u {vdd} 6.35u {vdd} 6.352u 0
++ 6.5u 0 6.502u {vdd} 6.65u {vdd} 6.652u 0
++ 6.8u 0 6.802u {vdd} 6.95u {vdd} 6.952u 0
++ 7.1u 0 7.102u {vdd} 7.25u {vdd} 7.252u 0
++ 7.4u 0 7.402u {vdd} 7.55u {vdd} 7.552u 0
++ 7.7u 0 7.702u {vdd} 7.85u {vdd} 7.852u 0
++ 8.0u 0 8.002u {vdd} 8.15u {vdd} 8.152u 0
++ 8.3u 0 8.302u {vdd} 8.45u {vdd} 8.452u 0)
+rstrobe strobe_source strobe 1k
+
+* SEQUENCER
+asample [clk en bias_ok test strobe] [d_clk d_en d_bias_ok d_test d_strobe] sequencer_in
+.model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.2n fall_delay=0.2n
+asequencer [d_clk d_en d_bias_ok d_test d_strobe] [d_seg1 d_seg0 d_tap1 d_tap0 d_hold d_ref_sel d_park d_bleed d_ready] sequencer
+.model sequencer d_cosim simulation="$ROOT/build/cosim/ldo_seq_cosim.so"
+adrive [d_seg1 d_seg0 d_tap1 d_tap0 d_hold d_ref_sel d_park d_bleed d_ready] [seg1 seg0 tap1 tap0 hold ref_sel park bleed ready] sequencer_out
+.model sequencer_out dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
+
+xdut vin 0 vout vref en seg1 seg0 tap1 tap0 hold ref_sel park bleed bias_ok eldstep_ldo
+
+.control
+save v(en) v(vout) v(seg1) v(seg0) v(tap1) v(tap0) v(bleed) v(ready) i(vsupply)
+tran 5n 42u
+let iin = -i(vsupply)
+let iload = v(vout) * load_current / 1.2
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata reentry.dat v(en) v(vout) v(seg1) v(seg0) v(tap1) v(tap0) v(bleed) v(ready) iin iload
+.endc
+.end

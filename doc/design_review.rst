@@ -1,0 +1,125 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any circuit was drawn, by reviewers who read only the
+specification, the plan, the locked limits and the kit's models, and who worked concrete
+cases by hand. Each finding below is kept with its failing case, its fix and the run that
+covers it. The result column gives what that run shows now on the schematic, with the
+bench and corner that produced it. A second review of the plan added the re-entry case
+(R13).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 16 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - R1
+     - Out of SD the gate starts at VIN and the EA moves it at about 0.2 V/us, so VOUT
+       stays near 0 V through code 0 and step 1 is near 2 LSB (tt and ss_1v62_0c,
+       0.5 and 5 mA).
+     - serious
+     - A replica of the pass device parks the gate while SD waits. On transistors the
+       park at the conduction edge still lost code 0, so the park now sits near the
+       current that code 0 needs, into a VOUT clamp (see the note on the lost first
+       code).
+     - wake (step_0_lsb, ramp_steps), testmode (code 0)
+     - RESULT_R1
+   * - R2
+     - SD lasted 1.25 us while the bias may take 2 us from a dead state, and with the
+       folding sinks up before the loads the EA could drag the gate to VSS with the loop
+       open.
+     - serious
+     - The bias powers down with EN and raises bias_ok at half of its final current. The
+       SD wait counts from bias_ok with the gate parked.
+     - bias (start_us), wake from a dead bias (t_reg_us, iin_peak_ma)
+     - RESULT_R2
+   * - R3
+     - With CLK stopped, EN low never reached SD, and with VIN ramping under EN high the
+       flops could start in NM with VOUT at 0 V.
+     - serious
+     - Every flop resets asynchronously while EN or bias_ok is low, the release passes
+       two flops, and every output is a register.
+     - logic (reset_unknowns in Icarus, EN low with no clock and EN high from power-up),
+       bias (VIN ramp with EN high)
+     - RESULT_R3
+   * - R4
+     - The reference on the EA's non-inverting input gives positive feedback with a PMOS
+       pass device, and VOUT latches at a rail.
+     - serious
+     - ref on the inverting input, fb on the non-inverting input.
+     - loop (dc_sign in NM and SS), every wake row
+     - RESULT_R4
+   * - R5
+     - At ff_1v98_85c and 0.5 mA the plan's gm1 and Cc gave 38 to 51 degrees and a
+       code-15 step that overshoots near the handover.
+     - serious
+     - gm1 of 40 to 60 uS at typical, Cc near 12 pF, gm2 of 8 mS or more at 0.5 mA and
+       85 C, the feedback pole above 10 MHz.
+     - loop (pm_deg), wake (overshoot_mv)
+     - RESULT_R5
+   * - R6
+     - At code 0 with the 0.5 mA load the pass device carries 31 uA, the output pole falls
+       under the crossover and code 0 rings.
+     - serious
+     - An SS bleeder on VOUT, loop points at codes 0 and 3 in SS held to 45 degrees by a
+       project row, and codes 0 to 3 held 6 us in test mode.
+     - loop (ss_pm_deg), testmode (code_error_mv)
+     - RESULT_R6
+   * - R7
+     - Sized at the hot slow corner only, the pass device carries about 2.5 mA at
+       ss_1v62_0c with its gate at 0.35 V.
+     - serious
+     - Size by DC sweeps at both slow corners for 5.1 mA at 0.42 V dropout with the gate
+       at 0.6 V or above.
+     - ldo_pass_dc block bench at both slow corners, wake at ss_1v62_0c and 5 mA
+     - RESULT_R7
+   * - R8
+     - 40 clocked full-circuit transients and a DNL fault over 20 samples would take CI
+       past 30 minutes.
+     - serious
+     - DNL on a clockless levels bench, a 30 us wake, and faults aimed at short benches.
+     - CI wall time, recorded in the README
+     - RESULT_R8
+   * - R9
+     - With the gate sized for 0.35 V, a 0.5 to 5 mA step needs a 0.55 V gate swing and
+       undershoots about 380 mV at ss_1v62_85c.
+     - minor
+     - Size with the gate at 0.6 V or above.
+     - load_step (undershoot_mv)
+     - RESULT_R9
+   * - R10
+     - The lvt pair with its well on VIN leaves 0 to 0.2 V of input range at ss_1v62_0c.
+     - minor
+     - The pair in its own well tied to its source, in weak inversion, over one tail with
+       0.12 V or less of saturation.
+     - ldo_ea_cm block bench, 0 to 0.65 V at ss_1v62_0c
+     - RESULT_R10
+   * - R11
+     - 12 kOhm Y-end switches put codes 3, 7, 11 and 15 1.5 mV low and move VOUT at the
+       handover.
+     - minor
+     - The fourth tap is sensed on the X side, so code 15 is VREF, and the Y-end switches
+       stay under 2 kOhm.
+     - ldo_dac_levels block bench, testmode, wake (overshoot_mv)
+     - RESULT_R11
+   * - R12
+     - A 30 kOhm unit at 0.69 um needs about 62.5 um, not 60 um.
+     - minor
+     - Units of 0.69 by 62.5 um.
+     - ldo_dac_levels block bench (VREF current and code levels)
+     - RESULT_R12
+   * - R13
+     - NM at 0.5 mA, EN drops for 0.1 us and SS restarts with VOUT still near 0.34 V,
+       above code 0. The EA cuts the pass device off, and the ramp would have to catch
+       VOUT on the way down, which a model of offsets and linear poles cannot show.
+     - serious
+     - The VOUT clamp that is on with the park empties the decap before SS starts, so
+       every ramp starts from 0 V. A transistor run re-enables with VOUT charged. The
+       model must still add pass-device cut-off, load discharge and the EA's current limit.
+     - reentry (ramp_steps after a 0.1 us EN drop, tt)
+     - RESULT_R13
