@@ -49,11 +49,11 @@ adrive [d_seg1 d_seg0 d_tap1 d_tap0 d_hold d_ref_sel d_park d_bleed d_ready] [se
 xdut vin 0 vout vref en seg1 seg0 tap1 tap0 hold ref_sel park bleed bias_ok eldstep_ldo
 
 .control
-save v(vout) v(seg1) v(seg0) v(tap1) v(tap0) v(bleed)
+save v(vout) v(seg1) v(seg0) v(tap1) v(tap0) v(hold) v(park) v(ready)
 tran 5n 64u
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata testmode.dat v(vout) v(seg1) v(seg0) v(tap1) v(tap0) v(bleed)
+wrdata testmode.dat v(vout) v(seg1) v(seg0) v(tap1) v(tap0) v(hold) v(park) v(ready)
 .endc
 .end

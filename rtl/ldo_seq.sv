@@ -8,10 +8,10 @@ module ldo_seq (
     input  logic       strobe,
     output logic [1:0] seg,      // G3, G2: Y-end segment
     output logic [1:0] tap,      // T1 = G1 ^ G3 ^ G2, T0 = G0
-    output logic       hold,     // EA reference held at VSS
+    output logic       hold,     // EA reference held at VSS (SD held)
     output logic       ref_sel,  // EA reference taken from VREF
     output logic       park,     // pass gate parked at its conduction edge
-    output logic       bleed,    // VOUT bleeder on
+    output logic       bleed,    // VOUT bleeder on (codes 0 to 7)
     output logic       ready
 );
 
@@ -91,10 +91,12 @@ module ldo_seq (
         end else begin
             case (state)
                 SD: begin
+                    // The EA sees code 0 while the gate is parked, so it already pulls the
+                    // right way when the park lets go.
+                    hold <= 1'b0;
                     park <= 1'b1;
                     if (tick) begin
                         state <= SS;
-                        hold  <= 1'b0;
                         park  <= 1'b0;
                         bleed <= 1'b1;
                     end
@@ -103,12 +105,14 @@ module ldo_seq (
                     if (last_code) begin
                         state   <= NM;
                         ref_sel <= 1'b1;
-                        bleed   <= 1'b0;
                         ready   <= 1'b1;
                     end else begin
                         gray <= gray_next;
                         seg  <= gray_next[3:2];
                         tap  <= {gray_next[1] ^ gray_next[3] ^ gray_next[2], gray_next[0]};
+                        // The bleeder is needed only on the low codes. It is dropped at code 8,
+                        // mid-ramp, because dropping it at the handover lifts VOUT by 20 mV or more.
+                        if (gray_next == 4'b1100) bleed <= 1'b0;
                     end
                 end
                 default: ;

@@ -75,9 +75,11 @@ xpark_sink park_sink ib VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.6 nf=10 ad=11.6
 xclamp VOUT park VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43
 
 * BLEEDER
-* switch drop under 10 mV at 100 uA
-xbleed_switch VOUT bleed bleed_sink VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7
-* 48 x ib, which gives 100 uA near 0.1 V where the low codes need it
-xbleed_sink bleed_sink ib VSS VSS sky130_fd_pr__nfet_01v8 w=192 l=0.6 nf=48 ad=55.68 as=55.68 pd=411.8 ps=411.8
+* about 200 uA on codes 0 to 7: 100 uA left the SS loop at code 0 and 0.5 mA with 45 degrees
+* once gm1 was raised for code-0 settling
+* switch drop under 10 mV at 200 uA
+xbleed_switch VOUT bleed bleed_sink VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=6.96 as=6.96 pd=50.6 ps=50.6
+* 96 x ib, sized for 200 uA near 0.1 V where the low codes need it
+xbleed_sink bleed_sink ib VSS VSS sky130_fd_pr__nfet_01v8 w=384 l=0.6 nf=96 ad=111.36 as=111.36 pd=823.6 ps=823.6
 
 .ends ldo_pass

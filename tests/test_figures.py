@@ -49,7 +49,9 @@ def synthetic_wake(levels, t_en=0.5e-6, ss_start=3e-6, step=1.25e-6, tau=0.1e-6,
         "time": time, "v(en)": en, "v(vout)": vout,
         "v(seg1)": controls[:, 0], "v(seg0)": controls[:, 1],
         "v(tap1)": controls[:, 2], "v(tap0)": controls[:, 3],
-        "v(bleed)": np.where(ss, SUPPLY, 0.0), "v(ready)": np.where(after, SUPPLY, 0.0),
+        "v(hold)": np.where(time < ss_start - 1.25e-6, SUPPLY, 0.0),
+        "v(park)": np.where((time >= ss_start - 1.25e-6) & (time < ss_start), SUPPLY, 0.0),
+        "v(ready)": np.where(after, SUPPLY, 0.0),
         "iin": iin, "iload": iload,
     }
 
@@ -106,6 +108,19 @@ def test_wake_never_regulates():
         figures.wake_figures(synthetic_wake(levels), SUPPLY)
 
 
+def test_wake_bleeder_is_not_the_ramp_marker():
+    table = synthetic_wake(ideal_levels())
+    table["v(bleed)"] = np.zeros_like(table["time"])
+    assert figures.wake_figures(table, SUPPLY)["ramp_steps"] == 16
+
+
+def test_wake_stuck_in_park():
+    table = synthetic_wake(ideal_levels())
+    table["v(park)"] = np.full_like(table["time"], SUPPLY)
+    with pytest.raises(figures.MeasureError):
+        figures.wake_figures(table, SUPPLY)
+
+
 def test_wake_without_nm():
     table = synthetic_wake(ideal_levels())
     table["v(ready)"] = np.zeros_like(table["time"])
@@ -124,6 +139,7 @@ def synthetic_reentry(levels, vout_left=0.34, held_until=0.5e-6):
     first["v(en)"] = np.where(first_time < 1e-6, SUPPLY, 0.0)
     first["v(vout)"] = np.where(first_time < 1e-6, 1.2, vout_left)
     first["v(ready)"] = np.where(first_time < 1e-6, SUPPLY, 0.0)
+    first["v(hold)"] = np.where(first_time < 1e-6, 0.0, SUPPLY)
     shifted = dict(second)
     shifted["time"] = second["time"] + 0.6e-6
     shifted["v(vout)"] = second["v(vout)"].copy()

@@ -18,7 +18,7 @@ def main(table_path, image_path, supply=1.8):
     time_us = 1e6 * table["time"]
     codes = figures.decode_codes(table["v(seg1)"], table["v(seg0)"], table["v(tap1)"],
                                  table["v(tap0)"], supply)
-    active = figures.logic(table["v(bleed)"], supply) | figures.logic(table["v(ready)"], supply)
+    active = figures.ramp_active(table, supply) | figures.logic(table["v(ready)"], supply)
 
     axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6))[1]
     axes[0].plot(time_us, table["v(vout)"])

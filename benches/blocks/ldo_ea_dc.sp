@@ -15,7 +15,8 @@ vvout vout 0 1.2
 cgate out 0 3p
 
 * TRANSCONDUCTANCE COPY
-* Same inputs, output held at 0.9 V, AC output current read in vhold.
+* Same inputs through a buffer, so fb sees one gate only, output held at
+* 0.9 V, AC output current read in vhold.
 vin_gm vin_gm 0 {vdd}
 iib_gm vin_gm ib_gm 2.5u
 efb_gm fb_gm 0 fb 0 1
@@ -23,6 +24,7 @@ xgm vin_gm 0 ref fb_gm out_gm ib_gm ldo_ea
 vhold out_gm 0 0.9
 
 * OUTPUT DRIVE COPY
+* fb_drv 0.2 V above or below ref steers the whole tail to one side.
 vin_drv vin_drv 0 {vdd}
 iib_drv vin_drv ib_drv 2.5u
 vfb_drv fb_drv 0 0.8
@@ -42,7 +44,6 @@ set sweep_hi_s = "$&sweep_hi"
 dc vdiff $sweep_lo_s $sweep_hi_s 5u
 let vin_v = v(vin)[0]
 let vhi = vin_v - 0.15
-set vin_s = "$&vin_v"
 set vhi_s = "$&vhi"
 let gain = deriv(v(out))
 let vd = v(fb) - v(ref)
@@ -50,13 +51,15 @@ meas dc offset_v find vd when v(out)=0.9
 meas dc gain_dc find gain when v(out)=0.9
 meas dc gain_lo find gain when v(out)=0.35
 meas dc gain_hi find gain when v(out)=$vhi_s
-meas dc swing_lo_v find v(out) when gain=100 cross=1
-meas dc swing_hi_v find v(out) when gain=100 cross=last
+meas dc out_lo find v(out) when gain=100 cross=1
+meas dc out_hi find v(out) when gain=100 cross=last
 let offset_mv = offset_v*1e3
 let gain_dc_db = db(gain_dc)
 let gain_lo_db = db(gain_lo)
 let gain_hi_db = db(gain_hi)
-let swing_hi_below_vin_v = vin_v - swing_hi_v
+let swing_lo_v = out_lo
+let swing_hi_v = out_hi
+let swing_hi_below_vin_v = vin_v - out_hi
 set offset_s = "$&offset_v"
 echo "offset_mv = $&offset_mv"
 echo "gain_dc_db = $&gain_dc_db"
@@ -87,14 +90,18 @@ meas ac gain0 find gain at=0.1
 meas ac gm0 find gm_ac at=0.1
 meas ac ugf0 when gain=0
 meas ac cin0 find cin at=1e6
+let phase = 180/pi*cph(v(out))
+meas ac phase0 find phase when gain=0
 let gain_db = gain0
 let gm1_us = gm0*1e6
 let ugf_mhz = ugf0*1e-6
 let cin_fb_pf = cin0*1e12
+let phase_margin_deg = 180 + phase0
 echo "gain_db = $&gain_db"
 echo "gm1_us = $&gm1_us"
 echo "ugf_mhz = $&ugf_mhz"
 echo "cin_fb_pf = $&cin_fb_pf"
+echo "phase_margin_deg = $&phase_margin_deg"
 
 * output current with the pair fully steered, worst over the output range
 set isrc = 1e3

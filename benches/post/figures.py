@@ -74,6 +74,14 @@ def logic(value, supply):
     return value > supply / 2
 
 
+def ramp_active(table, supply):
+    """SS: neither held, parked nor ready (a bench without the sequencer has no ready column)."""
+    active = ~logic(table["v(hold)"], supply) & ~logic(table["v(park)"], supply)
+    if "v(ready)" in table:
+        active &= ~logic(table["v(ready)"], supply)
+    return active
+
+
 def decode_codes(seg1, seg0, tap1, tap0, supply):
     """Ramp code k from the registered Gray outputs (seg = G3 G2, tap = T1 T0, T1 = G1 ^ G3 ^ G2)."""
     g3 = logic(seg1, supply).astype(int)
@@ -142,14 +150,14 @@ def window_mean(time, value, start, stop):
 # BENCH FIGURES
 
 WAKE_COLUMNS = ["time", "v(en)", "v(vout)", "v(seg1)", "v(seg0)", "v(tap1)", "v(tap0)",
-                "v(bleed)", "v(ready)", "iin", "iload"]
+                "v(hold)", "v(park)", "v(ready)", "iin", "iload"]
 
 
 def wake_figures(table, supply):
     time = table["time"]
     vout = table["v(vout)"]
     t_en = first_crossing(time, table["v(en)"], supply / 2)
-    ss = logic(table["v(bleed)"], supply)
+    ss = ramp_active(table, supply)
     ready = logic(table["v(ready)"], supply)
     if not ss.any():
         raise MeasureError("the sequencer never entered SS")
@@ -200,14 +208,15 @@ def reentry_figures(table, supply):
     return figures
 
 
-TESTMODE_COLUMNS = ["time", "v(vout)", "v(seg1)", "v(seg0)", "v(tap1)", "v(tap0)", "v(bleed)"]
+TESTMODE_COLUMNS = ["time", "v(vout)", "v(seg1)", "v(seg0)", "v(tap1)", "v(tap0)", "v(hold)",
+                    "v(park)", "v(ready)"]
 
 
 def testmode_figures(table, supply):
     time = table["time"]
-    ss = logic(table["v(bleed)"], supply)
+    ss = ramp_active(table, supply)
     if not ss.any():
-        raise MeasureError("the sequencer never entered SS")
+        raise MeasureError("the ramp never ran")
     codes = decode_codes(table["v(seg1)"], table["v(seg0)"], table["v(tap1)"], table["v(tap0)"], supply)
     levels = settled_levels(time, table["v(vout)"], codes, ss)
     if np.any(np.isnan(levels)):
@@ -233,7 +242,8 @@ def dnl(levels):
     return float(np.max(np.abs(steps - 1)))
 
 
-LEVELS_COLUMNS = TESTMODE_COLUMNS
+LEVELS_COLUMNS = ["time", "v(vout)", "v(seg1)", "v(seg0)", "v(tap1)", "v(tap0)", "v(hold)",
+                  "v(park)"]
 
 
 def levels_figures(table, supply):
