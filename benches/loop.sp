@@ -49,29 +49,37 @@ vinject fb_ea fb_divider dc 0 ac 1
 iinject 0 fb_divider dc 0 ac 0
 
 .control
-* Each state: voltage injection, then current injection at the same operating point.
-* T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(fb_divider) / v(fb_ea), Ti = (1 - ir) / ir,
-* ir = -i(vinject), the injected current that flows on into the EA side.
-* Results cross analyses as set variables, because each analysis opens a new plot.
+* Each state: voltage injection, then current injection at the same operating point. The
+* probe's two ratios go to loop_STATE.dat, and benches/post/figures.py forms the loop gain.
+* Tv = -v(fb_divider) / v(fb_ea), Ti = (1 - ir) / ir, ir = -i(vinject), the injected current
+* that flows on into the EA side.
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
 let state = 0
-let worst_sign = 1
 while state < 3
   if state = 0
     alter vref_sel dc = supply
     alter vbleed dc = 0
     alter vtap1 dc = 0
+    set table_name = loop_nm.dat
+    set vout_name = nm_vout_v
   end
   if state = 1
     alter vref_sel dc = 0
     alter vbleed dc = supply
     alter vtap1 dc = 0
+    set table_name = loop_ss0.dat
+    set vout_name = ss0_vout_v
   end
   if state = 2
     alter vtap1 dc = supply
+    set table_name = loop_ss3.dat
+    set vout_name = ss3_vout_v
   end
   op
   let vout_op = v(vout)
-  set vout_text = "$&vout_op"
+  echo "$vout_name = $&vout_op"
   alter vinject acmag = 1
   alter iinject acmag = 0
   ac dec 20 10 100meg
@@ -80,43 +88,11 @@ while state < 3
   alter vinject acmag = 0
   alter iinject acmag = 1
   ac dec 20 10 100meg
+  let tv = {$voltage_plot}.tv
   let ir = -i(vinject)
   let ti = (1 - ir) / ir
-  let loop_gain = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
-  let gain_db = db(loop_gain)
-  let phase_deg = 180 / pi * cph(loop_gain)
-  meas ac crossover when gain_db = 0 fall = 1
-  meas ac crossover_phase find phase_deg at = crossover
-  let margin = 180 + crossover_phase
-  let dc_db = gain_db[0]
-  let dc_real = real(loop_gain[0])
-  let crossover_khz = crossover / 1e3
-  if dc_real < 0
-    let worst_sign = -1
-  end
-  if state = 0
-    set nm_margin = "$&margin"
-    echo "nm_vout_v = $vout_text"
-    echo "nm_dc_gain_db = $&dc_db"
-    echo "nm_crossover_khz = $&crossover_khz"
-  end
-  if state = 1
-    set ss0_margin = "$&margin"
-    echo "ss0_vout_v = $vout_text"
-    echo "ss0_pm_deg = $&margin"
-    echo "ss0_crossover_khz = $&crossover_khz"
-  end
-  if state = 2
-    set ss3_margin = "$&margin"
-    echo "ss3_vout_v = $vout_text"
-    echo "ss3_pm_deg = $&margin"
-    echo "ss3_crossover_khz = $&crossover_khz"
-  end
+  wrdata $table_name tv ti
   let state = state + 1
 end
-let ss_worst = min($ss0_margin, $ss3_margin)
-echo "pm_deg = $nm_margin"
-echo "ss_pm_deg = $&ss_worst"
-echo "dc_sign = $&worst_sign"
 .endc
 .end

@@ -114,6 +114,14 @@ def test_wake_bleeder_is_not_the_ramp_marker():
     assert figures.wake_figures(table, SUPPLY)["ramp_steps"] == 16
 
 
+def test_wake_start_glitch_is_not_the_baseline():
+    table = synthetic_wake(ideal_levels())
+    table["v(vout)"] = table["v(vout)"] + 0.02 * (table["time"] > 1e-6)
+    table["v(hold)"][0] = 0.0
+    result = figures.wake_figures(table, SUPPLY)
+    assert result["step_0_lsb"] == pytest.approx(1.0, abs=0.01)
+
+
 def test_wake_stuck_in_park():
     table = synthetic_wake(ideal_levels())
     table["v(park)"] = np.full_like(table["time"], SUPPLY)
@@ -241,3 +249,82 @@ def test_command_line_missing_table(tmp_path):
                           "wake", "wake.dat"], env=environment, capture_output=True, text=True)
     assert run.returncode != 0
     assert run.stdout == ""
+
+
+# LOOP GAIN
+
+def bilateral_loop(frequency, dc_gain=1000.0, poles=(1e3, 3e5), output_resistance=1e3,
+                   load=1e3, receiver=1e3):
+    """An inverting amplifier A(f) with output resistance, loaded at the driver node and at the
+    receiver node: the probe's two ratios and the loop gain, which is known in closed form."""
+    s = 1j * frequency
+    gain = dc_gain / ((1 + s / poles[0]) * (1 + s / poles[1]))
+    voltage_ratio = (gain / output_resistance + 1 / receiver) / (1 / output_resistance + 1 / load)
+    current_ratio = receiver / output_resistance * (1 + gain) + receiver / load
+    parallel = load * receiver / (load + receiver)
+    exact = gain * parallel / (output_resistance + parallel)
+    return voltage_ratio, current_ratio, exact
+
+
+def test_tian_matches_the_known_loop_gain():
+    frequency = np.logspace(1, 8, 141)
+    voltage_ratio, current_ratio, exact = bilateral_loop(frequency)
+    measured = figures.tian_loop_gain(voltage_ratio, current_ratio)
+    assert np.allclose(measured, exact, rtol=1e-9)
+
+
+def test_margin_known_answer():
+    frequency = np.logspace(1, 8, 701)
+    voltage_ratio, current_ratio, exact = bilateral_loop(frequency)
+    result = figures.loop_margins(frequency, figures.tian_loop_gain(voltage_ratio, current_ratio))
+    fine = np.logspace(4, 6, 200001)
+    fine_gain = bilateral_loop(fine)[2]
+    crossing = np.argmin(np.abs(np.abs(fine_gain) - 1))
+    expected_margin = 180 + np.degrees(np.angle(fine_gain[crossing]))
+    assert result["crossover_khz"] == pytest.approx(fine[crossing] / 1e3, rel=0.01)
+    assert result["pm_deg"] == pytest.approx(expected_margin, abs=0.3)
+    assert result["dc_sign"] == 1
+    assert result["dc_gain_db"] == pytest.approx(20 * np.log10(abs(exact[0])), abs=0.01)
+
+
+def test_margin_second_pole_halves_it():
+    frequency = np.logspace(1, 8, 701)
+    wide = figures.loop_margins(frequency, bilateral_loop(frequency, poles=(1e3, 3e6))[2])
+    close = figures.loop_margins(frequency, bilateral_loop(frequency, poles=(1e3, 1e5))[2])
+    assert wide["pm_deg"] > 75
+    assert close["pm_deg"] < 45
+
+
+def test_positive_feedback_sign():
+    frequency = np.logspace(1, 8, 141)
+    _, _, exact = bilateral_loop(frequency)
+    assert figures.loop_margins(frequency, -exact)["dc_sign"] == -1
+
+
+def test_loop_worst_state_both_orders(tmp_path):
+    frequency = np.logspace(1, 8, 281)
+    for first, second in (((1e3, 3e6), (1e3, 2e5)), ((1e3, 2e5), (1e3, 3e6))):
+        tables = {"loop_nm.dat": (1e3, 1e6), "loop_ss0.dat": first, "loop_ss3.dat": second}
+        for name, poles in tables.items():
+            voltage_ratio, current_ratio, _ = bilateral_loop(frequency, poles=poles)
+            with open(tmp_path / name, "w") as handle:
+                handle.write("frequency tv tv ti ti\n")
+                for row in zip(frequency, voltage_ratio, current_ratio):
+                    handle.write(f"{row[0]:.9e} {row[1].real:.9e} {row[1].imag:.9e} "
+                                 f"{row[2].real:.9e} {row[2].imag:.9e}\n")
+        result = figures.loop_figures(str(tmp_path))
+        assert result["ss_pm_deg"] == pytest.approx(min(result["ss0_pm_deg"], result["ss3_pm_deg"]))
+        assert result["ss_pm_deg"] < 60 < max(result["ss0_pm_deg"], result["ss3_pm_deg"])
+        assert result["pm_deg"] == result["nm_pm_deg"]
+
+
+def test_loop_missing_state_fails(tmp_path):
+    with pytest.raises(figures.MeasureError):
+        figures.loop_figures(str(tmp_path))
+
+
+def test_ac_table_without_imaginary_column(tmp_path):
+    path = tmp_path / "loop_nm.dat"
+    path.write_text("frequency tv ti\n1 1 2\n10 1 2\n")
+    with pytest.raises(figures.MeasureError):
+        figures.read_ac_table(str(path), ["tv", "ti"])

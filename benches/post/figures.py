@@ -52,6 +52,37 @@ def read_table(path, needed):
     return table
 
 
+def read_ac_table(path, needed):
+    """Columns of an AC wrdata file: a real frequency column, then a real and an imaginary column
+    under the same name for each complex vector."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.array([[float(field) for field in line.split()] for line in handle if line.strip()])
+        except ValueError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the header")
+    if header[0].lower() != "frequency":
+        raise MeasureError(f"{path}: the first column is not frequency")
+    table = {"frequency": data[:, 0]}
+    index = 1
+    while index < len(header):
+        name = header[index].lower()
+        if index + 1 >= len(header) or header[index + 1].lower() != name:
+            raise MeasureError(f"{path}: {name} has no imaginary column")
+        table[name] = data[:, index] + 1j * data[:, index + 1]
+        index += 2
+    missing = [name for name in needed if name not in table]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+    if np.any(np.diff(table["frequency"]) <= 0) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: frequency not rising or values not finite")
+    return table
+
+
 # WAVEFORM HELPERS
 
 def first_crossing(time, value, level, rising=True, after=None):
@@ -147,6 +178,52 @@ def window_mean(time, value, start, stop):
     return float(np.trapezoid(value[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0]))
 
 
+# LOOP GAIN
+
+def tian_loop_gain(voltage_ratio, current_ratio):
+    """Loop gain from the two injections of Tian's probe: Tv = -v(driver) / v(receiver) with the
+    series source driven, Ti = (1 - ir) / ir with the shunt source driven, where ir is the part of
+    the injected current that flows on into the receiver."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def loop_margins(frequency, gain):
+    """Crossover, phase margin and DC sign of a loop gain that is positive at DC for negative
+    feedback. The phase is unwrapped from the lowest frequency."""
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    phase_deg = np.degrees(np.unwrap(np.angle(gain)))
+    below = np.nonzero((magnitude_db[:-1] >= 0) & (magnitude_db[1:] < 0))[0]
+    if len(below) == 0:
+        raise MeasureError("the loop gain never falls through 0 dB")
+    index = below[0]
+    fraction = magnitude_db[index] / (magnitude_db[index] - magnitude_db[index + 1])
+    log_crossover = np.log10(frequency[index]) + fraction * (np.log10(frequency[index + 1])
+                                                             - np.log10(frequency[index]))
+    crossover_phase = phase_deg[index] + fraction * (phase_deg[index + 1] - phase_deg[index])
+    return {
+        "crossover_khz": 10 ** log_crossover / 1e3,
+        "pm_deg": 180 + crossover_phase,
+        "dc_gain_db": magnitude_db[0],
+        "dc_sign": 1 if gain[0].real > 0 else -1,
+    }
+
+
+LOOP_STATES = (("nm", "loop_nm.dat"), ("ss0", "loop_ss0.dat"), ("ss3", "loop_ss3.dat"))
+
+
+def loop_figures(folder):
+    figures = {}
+    for state, name in LOOP_STATES:
+        table = read_ac_table(os.path.join(folder, name), ["tv", "ti"])
+        margins = loop_margins(table["frequency"], tian_loop_gain(table["tv"], table["ti"]))
+        for key, value in margins.items():
+            figures[f"{state}_{key}"] = value
+    figures["pm_deg"] = figures["nm_pm_deg"]
+    figures["ss_pm_deg"] = min(figures["ss0_pm_deg"], figures["ss3_pm_deg"])
+    figures["dc_sign"] = min(figures[f"{state}_dc_sign"] for state, _ in LOOP_STATES)
+    return figures
+
+
 # BENCH FIGURES
 
 WAKE_COLUMNS = ["time", "v(en)", "v(vout)", "v(seg1)", "v(seg0)", "v(tap1)", "v(tap0)",
@@ -164,12 +241,16 @@ def wake_figures(table, supply):
     if not ready.any():
         raise MeasureError("the sequencer never entered NM")
     codes = decode_codes(table["v(seg1)"], table["v(seg0)"], table["v(tap1)"], table["v(tap0)"], supply)
-    ss_start = np.nonzero(ss)[0][0]
+    ends = code_ends(time, codes, ss)
+    if ends[0] is None:
+        raise MeasureError("code 0 never appeared")
+    ss_start = ends[0]
+    while ss_start > 0 and ss[ss_start - 1]:
+        ss_start -= 1
     baseline = vout[ss_start - 1] if ss_start > 0 else vout[0]
     levels = settled_levels(time, vout, codes, ss)
     steps = step_sizes(baseline, levels)
 
-    ends = code_ends(time, codes, ss)
     if ends[CODES - 2] is None:
         raise MeasureError("code 14 never appeared, so the start of code 15 is unknown")
     last_code_start = time[ends[CODES - 2] + 1]
@@ -261,8 +342,15 @@ def print_figures(figures):
 
 def main(argv):
     """Run as a post step: the table is read from the run's folder, $SIGNOFF_DIR."""
+    if len(argv) == 2 and argv[1] == "loop":
+        try:
+            print_figures(loop_figures(os.environ.get("SIGNOFF_DIR", ".")))
+        except MeasureError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 3 or argv[1] not in ("wake", "reentry", "testmode", "levels"):
-        print("usage: figures.py wake|reentry|testmode|levels TABLE", file=sys.stderr)
+        print("usage: figures.py wake|reentry|testmode|levels TABLE, or figures.py loop", file=sys.stderr)
         return 2
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[2])
     try:
