@@ -56,26 +56,39 @@ iinject 0 fb_divider dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+* States: NM, then SS at codes 0, 1 and 3 with the bleeder and code 9 without it, as the
+* sequencer runs them. Codes 1 and 9 take the reference from Y taps of 450 to 600 kOhm.
 let state = 0
-while state < 3
+while state < 5
   if state = 0
-    alter vref_sel dc = supply
-    alter vbleed dc = 0
-    alter vtap1 dc = 0
     set table_name = loop_nm.dat
     set vout_name = nm_vout_v
   end
   if state = 1
     alter vref_sel dc = 0
     alter vbleed dc = supply
-    alter vtap1 dc = 0
     set table_name = loop_ss0.dat
     set vout_name = ss0_vout_v
   end
   if state = 2
+    alter vtap0 dc = supply
+    set table_name = loop_ss1.dat
+    set vout_name = ss1_vout_v
+  end
+  if state = 3
+    alter vtap0 dc = 0
     alter vtap1 dc = supply
     set table_name = loop_ss3.dat
     set vout_name = ss3_vout_v
+  end
+  if state = 4
+    alter vseg1 dc = supply
+    alter vseg0 dc = supply
+    alter vtap1 dc = 0
+    alter vtap0 dc = supply
+    alter vbleed dc = 0
+    set table_name = loop_ss9.dat
+    set vout_name = ss9_vout_v
   end
   op
   let vout_op = v(vout)

@@ -23,6 +23,12 @@ xcc2 gate VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 xcc3 gate VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 xcc4 gate VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 
+* FEED-FORWARD CAPACITOR
+* about 4.4 pF across the upper divider leg adds phase lead near the crossover. Without it the EA
+* pair's gate capacitance to its tail pulled the 450 to 600 kOhm Y taps along with fb, and
+* the SS loop fell to 38 degrees at ff_1v98_85c and 0.5 mA on codes 8 and 9.
+xcff VOUT fb sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+
 * FEEDBACK DIVIDER
 * 25 kOhm units, listed in drawing order with the upper and lower strings interleaved
 xrtop1 VOUT divider_top1 VSS sky130_fd_pr__res_high_po w=1.41 l=107.2

@@ -304,7 +304,8 @@ def test_positive_feedback_sign():
 def test_loop_worst_state_both_orders(tmp_path):
     frequency = np.logspace(1, 8, 281)
     for first, second in (((1e3, 3e6), (1e3, 2e5)), ((1e3, 2e5), (1e3, 3e6))):
-        tables = {"loop_nm.dat": (1e3, 1e6), "loop_ss0.dat": first, "loop_ss3.dat": second}
+        tables = {"loop_nm.dat": (1e3, 1e6), "loop_ss0.dat": first, "loop_ss1.dat": (1e3, 2e6),
+                  "loop_ss3.dat": second, "loop_ss9.dat": (1e3, 2e6)}
         for name, poles in tables.items():
             voltage_ratio, current_ratio, _ = bilateral_loop(frequency, poles=poles)
             with open(tmp_path / name, "w") as handle:

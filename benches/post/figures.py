@@ -208,7 +208,8 @@ def loop_margins(frequency, gain):
     }
 
 
-LOOP_STATES = (("nm", "loop_nm.dat"), ("ss0", "loop_ss0.dat"), ("ss3", "loop_ss3.dat"))
+LOOP_STATES = (("nm", "loop_nm.dat"), ("ss0", "loop_ss0.dat"), ("ss1", "loop_ss1.dat"),
+               ("ss3", "loop_ss3.dat"), ("ss9", "loop_ss9.dat"))
 
 
 def loop_figures(folder):
@@ -219,7 +220,8 @@ def loop_figures(folder):
         for key, value in margins.items():
             figures[f"{state}_{key}"] = value
     figures["pm_deg"] = figures["nm_pm_deg"]
-    figures["ss_pm_deg"] = min(figures["ss0_pm_deg"], figures["ss3_pm_deg"])
+    figures["ss_pm_deg"] = min(figures[f"{state}_pm_deg"] for state, _ in LOOP_STATES
+                               if state.startswith("ss"))
     figures["dc_sign"] = min(figures[f"{state}_dc_sign"] for state, _ in LOOP_STATES)
     return figures
 

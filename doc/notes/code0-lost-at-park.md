@@ -9,4 +9,4 @@ We changed four things, each checked with the wake at all four corners:
 - The EA sees code 0, not VSS, while the gate is parked, so it already pulls the right way when the park lets go.
 - gm1 went from 52 to 58 uS at tt, and the bleeder from 100 to 200 uA to keep the SS loop margin.
 
-Step 0 is now 0.82 to 1.17 LSB over the four corners and both loads (wake).
+Step 0 is now 0.62 to 0.85 LSB over the four corners and both loads, counted from VOUT at the end of the park (wake, with the feed-forward capacitor of the SS loop note). The smallest is at ss_1v62_0c and 5 mA.
