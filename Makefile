@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all cosim dac wake logic-reset unit signoff test clean
+.PHONY: all cosim dac wake block logic-reset unit signoff test clean
 
 all: cosim
 
@@ -31,6 +31,12 @@ wake: $(COSIM)
 	signoff sim signoff/eldstep_ldo.toml wake --corner tt --at iload=0.005
 	$(PYTHON) tools/plot_wake.py $(BUILD)/signoff/eldstep_ldo.sim.wake/spec/wake/tt_iload_0.005/wake.dat \
 		$(BUILD)/wake_tt_5ma.png
+
+# ONE BLOCK BENCH AT ONE CORNER
+BENCH ?= ldo_ea_dc
+CORNER ?= tt
+block:
+	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
 # SEQUENCER RESET TEST IN ICARUS
 logic-reset:
