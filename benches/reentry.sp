@@ -52,6 +52,9 @@ adrive [d_seg1 d_seg0 d_tap1 d_tap0 d_hold d_ref_sel d_park d_bleed d_ready] [se
 
 xdut vin 0 vout vref en seg1 seg0 tap1 tap0 hold ref_sel park bleed bias_ok eldstep_ldo
 
+* Gear integration, because trapezoidal rings on idle logic nodes and drifts the supply current.
+.options method=gear
+
 .control
 save v(en) v(vout) v(seg1) v(seg0) v(tap1) v(tap0) v(hold) v(park) v(ready) i(vsupply)
 tran 5n 42u
