@@ -10,7 +10,7 @@ module ldo_seq (
     output logic [1:0] tap,      // T1 = G1 ^ G3 ^ G2, T0 = G0
     output logic       hold,     // EA reference held at VSS (SD held)
     output logic       ref_sel,  // EA reference taken from VREF
-    output logic       park,     // pass gate parked at its conduction edge
+    output logic       park,     // pass gate parked near the code-0 current, VOUT clamped
     output logic       bleed,    // VOUT bleeder on (codes 0 to 7)
     output logic       ready
 );

@@ -14,14 +14,14 @@ xmp_cp vcp vcp VIN VIN sky130_fd_pr__pfet_01v8 w=30 l=4 nf=3 ad=8.7 as=8.7 pd=61
 * INPUT PAIR
 * The pair sits in its own n-well tied to tail, so it has no body effect. It is a standard-threshold
 * device: an lvt pair sat only 0.14 to 0.2 V under tail at ff_1v98_85c and left saturation below
-* 0.15 V of common mode, where codes 0 and 1 work, and the loop there lost 20 dB of gain.
+* 0.15 V of common mode, where codes 0 and 1 work, and the EA there lost up to 27 dB of gain.
 xmp_tail tail vbp VIN VIN sky130_fd_pr__pfet_01v8 w=88 l=2 nf=11 ad=25.52 as=25.52 pd=182.3 ps=182.3 $ eleven fingers, 6.9 uA, vdsat under 0.1 V
 xmp_ref fold_r ref tail tail sky130_fd_pr__pfet_01v8 w=200 l=1 nf=40 ad=58 as=58 pd=423.2 ps=423.2 $ gm1 about 58 uS at tt, under 0.25 pF on the input
 xmp_fb fold_f fb tail tail sky130_fd_pr__pfet_01v8 w=200 l=1 nf=40 ad=58 as=58 pd=423.2 ps=423.2 $ gm1 about 58 uS at tt, under 0.25 pF on the input
 
 * FOLDING SINKS AND CASCODES
-* Each sink is sized for the whole tail current, so the output slews at about
-* 6.9 uA both ways.
+* Each sink is sized for the whole tail current, so the output drives about
+* 5.5 uA both ways (0.37 V/us into 15 pF).
 xmn_sr fold_r ib VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=2 nf=11 ad=12.76 as=12.76 pd=94.3 ps=94.3 $ eleven fingers, 6.9 uA
 xmn_sf fold_f ib VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=2 nf=11 ad=12.76 as=12.76 pd=94.3 ps=94.3 $ eleven fingers, 6.9 uA
 xmn_cr out vcn fold_r VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 3.5 uA

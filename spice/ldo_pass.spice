@@ -59,8 +59,8 @@ xbias ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.
 * PARK
 * The pass device is parked at about 0.3 mA (tt) into the VOUT clamp below, near what code 0
 * needs, because the EA moves the gate only about 0.15 V/us for a 37.5 mV error and a park at
-* the conduction edge lost code 0 (step 0 of 0.1 LSB at tt). The replica gate sits 0.1 V below
-* the pass gate, across xpark_shift.
+* the conduction edge lost code 0 (step 0 of 0.1 LSB at tt). The replica gate sits about 50 mV
+* below the pass gate, across xpark_shift.
 * The replica is switched at its source because a switch in series with the gate has only
 * 0.7 V of drive at ss_1v62_0c and let the gate move 150 mV under 5 uA of EA current.
 * drop 11 to 14 mV at 25 uA
@@ -77,12 +77,12 @@ xpark_sink park_sink ib VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.6 nf=10 ad=11.6
 * VOUT CLAMP
 * On with the park. It holds VOUT under about 20 mV against the parked pass current and
 * empties a decap left charged by a short EN drop before SS starts.
-* about 15 Ohm at tt, at most 12 mA when it meets a charged 1 nF
+* about 40 Ohm near 0 V, 7 to 10 mA at most into a decap charged to 1.2 V
 xclamp VOUT park VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43
 
 * BLEEDER
-* about 200 uA on codes 0 to 7: 100 uA left the SS loop at code 0 and 0.5 mA with 45 degrees
-* once gm1 was raised for code-0 settling
+* about 200 uA on codes 0 to 7: with 100 uA the SS loop at code 0 and 0.5 mA had only 45 to 48
+* degrees once gm1 was raised for code-0 settling
 * switch drop under 10 mV at 200 uA
 xbleed_switch VOUT bleed bleed_sink VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=6.96 as=6.96 pd=50.6 ps=50.6
 * 96 x ib, sized for 200 uA near 0.1 V where the low codes need it
