@@ -84,7 +84,7 @@ bench and corner that produced it. A second review of the plan added the re-entr
      - serious
      - DNL on a clockless levels bench, a 30 us wake, and faults aimed at short benches.
      - CI wall time, recorded in the README
-     - The whole sign-off run took 2 min 16 s on 8 cores (signoff run, all benches and corners). CI took 169 s on a clean clone (.ci/run), as recorded in the README.
+     - The whole sign-off run took 2 min 16 s on 8 cores (signoff run, all benches and corners). CI took 176 s on a clean clone (.ci/run), as recorded in the README.
    * - R9
      - With the gate sized for 0.35 V, a 0.5 to 5 mA step needs a 0.55 V gate swing and
        undershoots about 380 mV at ss_1v62_85c.

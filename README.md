@@ -67,4 +67,4 @@ Run the tests (unit tests of the measurement scripts, then `signoff run` whole o
 make test
 ```
 
-CI runs `.ci/run`, which installs the Python packages, builds the sequencer library from source and calls `make test`. It fails on SIGNOFF FAIL or ERROR. Its wall time was 169 s on an 8-core machine, in a run of .ci/run on a clean clone with an empty HOME. signoff runs the benches in parallel, so a machine with fewer cores takes longer.
+CI runs `.ci/run`, which installs the Python packages, builds the sequencer library from source and calls `make test`. It fails on SIGNOFF FAIL or ERROR. Its wall time was 176 s on an 8-core machine, in a run of .ci/run on a clean clone with an empty HOME. signoff runs the benches in parallel, so a machine with fewer cores takes longer.
