@@ -5,8 +5,10 @@ COSIM := $(BUILD)/cosim/ldo_seq_cosim.so
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
+# cores for signoff; empty lets signoff choose
+JOBS ?=
 
-.PHONY: all cosim dac wake block logic-reset unit signoff test clean
+.PHONY: all cosim dac layout layout-plots crossings wake block logic-reset unit signoff test clean
 
 all: cosim
 
@@ -26,9 +28,32 @@ cosim: $(COSIM)
 dac:
 	$(PYTHON) tools/gen_ldo_dac.py spice/ldo_dac.spice
 
+# DRAWN CORE
+# Each script writes its own GDS, which is never committed.
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+LAYOUT_CELLS := ldo_dac ldo_mux
+LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.py layout/devices.py
+	mkdir -p $(BUILD)/layout
+	$(LAYOUT_PYTHON) layout/$*.py $@
+
+layout: $(LAYOUT_GDS)
+
+layout-plots: $(LAYOUT_GDS)
+	for cell in $(LAYOUT_CELLS); do \
+		$(LAYOUT_PYTHON) tools/plot_layout.py $(BUILD)/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
+
+# CROSSINGS, OUTSIDE CI
+# Each block's shortest bench, the wake at both loads and the loop at 0.5 mA, at the
+# crossings of the specification's ranges; results go to doc/crossings.md.
+crossings: $(COSIM)
+	$(PYTHON) tools/run_crossings.py doc/crossings.md
+
 # MAIN JOB: THE WAKE AT TYPICAL
 wake: $(COSIM)
-	signoff sim signoff/eldstep_ldo.toml wake --corner tt --at iload=0.005
+	signoff sim signoff/eldstep_ldo.toml wake --corner tt --at iload=0.005 --samples 0
 	$(PYTHON) tools/plot_wake.py $(BUILD)/signoff/eldstep_ldo.sim.wake/spec/wake/tt_iload_0.005/wake.dat \
 		$(BUILD)/wake_tt_5ma.png
 
@@ -48,11 +73,11 @@ logic-reset:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM)
+signoff: $(COSIM) $(LAYOUT_GDS)
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config > $(BUILD)/signoff_$$(basename $$config .toml).log 2>&1; \
+		signoff run $(if $(JOBS),-j $(JOBS)) $$config > $(BUILD)/signoff_$$(basename $$config .toml).log 2>&1; \
 		code=$$?; \
 		cat $(BUILD)/signoff_$$(basename $$config .toml).log; \
 		last=$$(tail -n 1 $(BUILD)/signoff_$$(basename $$config .toml).log); \

@@ -33,7 +33,7 @@ rbleed bleed_source bleed 1k
 * REGULATOR, WITH THE FEEDBACK NET BROKEN FOR THE PROBE
 * Same blocks and wire loads as spice/eldstep_ldo.spice; the feedback wire load sits on the EA side.
 xbias vin 0 en ib_ea ib_pass bias_ok ldo_bias
-xdac vin 0 vref seg1 seg0 tap1 tap0 dac_out ldo_dac
+xdac vin 0 vref seg1 seg0 tap1 tap0 hold dac_out ldo_dac
 xmux vin 0 vref dac_out hold ref_sel ref_ea ldo_mux
 xea vin 0 ref_ea fb_ea gate ib_ea ldo_ea
 xpass vin 0 vout gate fb_divider ib_pass hold park bleed ldo_pass

@@ -1,12 +1,21 @@
-Design review of the plan
-=========================
+Design review
+=============
 
-The plan was reviewed before any circuit was drawn, by reviewers who read only the
-specification, the plan, the locked limits and the kit's models, and who worked concrete
-cases by hand. Each finding below is kept with its failing case, its fix and the run that
-covers it. The result column gives what that run shows now on the schematic, with the
-bench and corner that produced it. A second review of the plan added the re-entry case
-(R13), and an independent review of the changes made on transistors added R14 to R16.
+eldstep_ldo brings a capless 1.2 V island supply up through a 16-code staircase from an X/Y
+resistor DAC, then hands its error amplifier to the reference with no comparator. The plan was
+reviewed before any circuit was drawn, and the first transistor cut was reviewed again against its
+own netlists. Each review read the specification, the plan, the locked limits, the reference paper
+and the kit's models (and, for the second, the netlists and benches), worked concrete cases at the
+worst corner, and kept only faults that a failing case shows. This document keeps each finding with
+its case, its fix and the run that covers it.
+
+The "Result now" column gives what that run shows on today's netlists. Unless it names another
+run, a figure comes from ``signoff run signoff/eldstep_ldo.toml``, whose whole-circuit benches
+simulate the extracted DAC and mux with the other blocks as schematics, and gives the worst value
+over the four corners and both loads. The README's results table holds the same figures.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -24,11 +33,11 @@ bench and corner that produced it. A second review of the plan added the re-entr
        0.5 and 5 mA).
      - serious
      - A replica of the pass device parks the gate while SD waits. On transistors the
-       park at the conduction edge still lost code 0, so the park now sits near the
-       current that code 0 needs, into a VOUT clamp (see the note on the lost first
-       code).
+       park at the conduction edge still lost code 0, so the park sits near the current
+       that code 0 needs, into a VOUT clamp (note on the lost first code).
      - wake (step_0_lsb, ramp_steps), testmode (code 0)
-     - Met. Step 0 is 0.62 to 0.85 LSB and all 16 steps are good at every corner and load (wake). Test-mode code error at most 4.23 mV (testmode, ss_1v62_0c, 5 mA).
+     - Met. Step 0 is 0.63 to 0.81 LSB and all 16 steps are good at every corner and load
+       (wake).
    * - R2
      - SD lasted 1.25 us while the bias may take 2 us from a dead state, and with the
        folding sinks up before the loads the EA could drag the gate to VSS with the loop
@@ -37,39 +46,44 @@ bench and corner that produced it. A second review of the plan added the re-entr
      - The bias powers down with EN and raises bias_ok at half of its final current. The
        SD wait counts from bias_ok with the gate parked.
      - bias (start_us), wake from a dead bias (t_reg_us, iin_peak_ma)
-     - Met. Bias start 0.36 to 0.59 us (bias). From a dead bias VOUT is within 2% in 20.8 to 21.8 us and VIN peaks at 5.12 mA at 5 mA (wake).
+     - Met. Bias start 0.36 to 0.59 us (bias). VOUT is within 2% 20.6 to 21.5 us after EN,
+       and VIN peaks at 5.12 mA at 5 mA (wake).
    * - R3
      - With CLK stopped, EN low never reached SD, and with VIN ramping under EN high the
        flops could start in NM with VOUT at 0 V.
      - serious
      - Every flop resets asynchronously while EN or bias_ok is low, the release passes
        two flops, and every output is a register.
-     - logic (reset_unknowns in Icarus, EN low with no clock and EN high from power-up),
-       bias (VIN ramp with EN high)
-     - Met. No unknown output in either case (logic). The bias starts and bias_ok rises on a 100 us VIN ramp with EN high at every corner (bias).
+     - logic (reset_unknowns and reset_wrong in Icarus), bias (VIN ramp with EN high)
+     - Met. No unknown and no wrong output in any reset case (logic). bias_ok rises on the
+       slow VIN ramp with EN high at every corner (bias).
    * - R4
      - The reference on the EA's non-inverting input gives positive feedback with a PMOS
        pass device, and VOUT latches at a rail.
      - serious
      - ref on the inverting input, fb on the non-inverting input.
      - loop (dc_sign in NM and SS), every wake row
-     - Met. The loop gain is negative feedback at DC in NM and at codes 0 and 3, at every corner and load (loop, dc_sign = 1).
+     - Met. The loop gain is negative feedback at DC in NM and at codes 0, 1, 3 and 9, at
+       every corner and load (loop, dc_sign = 1).
    * - R5
      - At ff_1v98_85c and 0.5 mA the plan's gm1 and Cc gave 38 to 51 degrees and a
        code-15 step that overshoots near the handover.
      - serious
-     - gm1 of 40 to 60 uS at typical, Cc near 12 pF, gm2 of 8 mS or more at 0.5 mA and
-       85 C, the feedback pole above 10 MHz.
+     - gm1/Cc and the output pole set for the worst corner, the feedback pole above
+       10 MHz, and the step's ringing counted in the handover budget.
      - loop (pm_deg), wake (overshoot_mv)
-     - Met. Phase margin at least 75.6 degrees (loop, ff_1v98_85c, 0.5 mA), handover overshoot under 0.01 mV (wake). gm2 at 0.5 mA and 85 C is 6.6 mS, short of the 8 mS aimed for, which the margin absorbs (see the note on pass device sizing).
+     - Met. NM phase margin at least 65.2 degrees (loop, ff_1v98_85c, 0.5 mA). Handover
+       overshoot under 0.001 mV (wake). gm2 at 0.5 mA and 85 C is short of the 8 mS of the
+       plan, which the margin absorbs (note on pass device sizing).
    * - R6
      - At code 0 with the 0.5 mA load the pass device carries 31 uA, the output pole falls
        under the crossover and code 0 rings.
      - serious
-     - An SS bleeder on VOUT, loop points at codes 0 and 3 in SS held to 45 degrees by a
-       project row, and codes 0 to 3 held 6 us in test mode.
+     - A 200 uA SS bleeder on VOUT for codes 0 to 7, loop points in SS held to 45 degrees
+       by a project row, and codes 0 to 3 held 6 us in test mode.
      - loop (ss_pm_deg), testmode (code_error_mv)
-     - Met. SS margin at least 51.4 degrees over codes 0, 1, 3 and 9 (loop, ff_1v98_85c, 0.5 mA), with a 200 uA bleeder on codes 0 to 7 (see R14).
+     - Met. SS margin at least 54.3 degrees over codes 0, 1, 3 and 9 (loop, ff_1v98_85c,
+       0.5 mA).
    * - R7
      - Sized at the hot slow corner only, the pass device carries about 2.5 mA at
        ss_1v62_0c with its gate at 0.35 V.
@@ -77,28 +91,33 @@ bench and corner that produced it. A second review of the plan added the re-entr
      - Size by DC sweeps at both slow corners for 5.1 mA at 0.42 V dropout with the gate
        at 0.6 V or above.
      - ldo_pass_dc block bench at both slow corners, wake at ss_1v62_0c and 5 mA
-     - Met. 2304/0.18 um carries 5.1 mA with the gate at 0.624 V at ss_1v62_0c and 0.786 V at ss_1v62_85c (ldo_pass_dc, numbers in the note on pass device sizing). Wake at ss_1v62_0c and 5 mA regulates in 21.8 us with 16 good steps.
+     - Met. 2304/0.18 um needs 0.624 V of gate at ss_1v62_0c and 0.786 V at ss_1v62_85c
+       for 5.1 mA (``signoff sim benches/blocks/blocks.toml ldo_pass_dc --corner CORNER``).
+       The wake at ss_1v62_0c and 5 mA regulates in 21.5 us with 16 good steps.
    * - R8
      - 40 clocked full-circuit transients and a DNL fault over 20 samples would take CI
        past 30 minutes.
      - serious
-     - DNL on a clockless levels bench, a 30 us wake, and faults aimed at short benches.
+     - DNL on a clockless levels bench, a 30 us wake, and faults aimed at short benches
+       (the circuit fault at loop, the layout fault at LVS).
      - CI wall time, recorded in the README
-     - The whole sign-off run took 2 min 16 s on 8 cores (signoff run, all benches and corners). CI took 176 s on a clean clone (.ci/run), as recorded in the README.
+     - Met. The README gives the wall time of .ci/run on a clean clone.
    * - R9
      - With the gate sized for 0.35 V, a 0.5 to 5 mA step needs a 0.55 V gate swing and
        undershoots about 380 mV at ss_1v62_85c.
      - minor
      - Size with the gate at 0.6 V or above.
      - load_step (undershoot_mv)
-     - Met. Undershoot at most 164 mV (load_step, ss_1v62_85c).
+     - Met. Undershoot at most 160 mV (load_step, ss_1v62_85c).
    * - R10
      - The lvt pair with its well on VIN leaves 0 to 0.2 V of input range at ss_1v62_0c.
      - minor
-     - The pair in its own well tied to its source, in weak inversion, over one tail with
-       0.12 V or less of saturation.
+     - A standard-threshold pair in its own well tied to its source, in weak inversion,
+       over one tail.
      - ldo_ea_cm block bench, 0 to 0.65 V at ss_1v62_0c
-     - Met. Step 0 is 0.62 to 0.85 LSB and all 16 steps are good at every corner and load (wake). Test-mode code error at most 4.23 mV (testmode, ss_1v62_0c, 5 mA).0
+     - Met. Over 27 common-mode points from 0 to 0.65 V the gain stays within 0.68 dB
+       of 68.0 dB and the offset within 0.11 to 0.12 mV
+       (``make block BENCH=ldo_ea_cm CORNER=ss_1v62_0c``).
    * - R11
      - 12 kOhm Y-end switches put codes 3, 7, 11 and 15 1.5 mV low and move VOUT at the
        handover.
@@ -106,40 +125,38 @@ bench and corner that produced it. A second review of the plan added the re-entr
      - The fourth tap is sensed on the X side, so code 15 is VREF, and the Y-end switches
        stay under 2 kOhm.
      - ldo_dac_levels block bench, testmode, wake (overshoot_mv)
-     - Met. Step 0 is 0.62 to 0.85 LSB and all 16 steps are good at every corner and load (wake). Test-mode code error at most 4.23 mV (testmode, ss_1v62_0c, 5 mA).1
+     - Met. The DAC's worst code is 1.21 mV off (n+1)/16 of VREF at the mux output
+       (``signoff sim benches/blocks/blocks.toml ldo_dac_levels --corner ss_1v62_85c``,
+       dac_error_mv), test-mode code error at most 2.49 mV (testmode, ss_1v62_0c, 5 mA),
+       handover overshoot under 0.001 mV (wake).
    * - R12
      - A 30 kOhm unit at 0.69 um needs about 62.5 um, not 60 um.
      - minor
-     - Units of 0.69 by 62.5 um.
-     - ldo_dac_levels block bench (VREF current and code levels)
-     - Met. Step 0 is 0.62 to 0.85 LSB and all 16 steps are good at every corner and load (wake). Test-mode code error at most 4.23 mV (testmode, ss_1v62_0c, 5 mA).2
+     - Units of 0.69 by 62.5 um, drawn at exactly that size.
+     - ldo_dac_levels block bench (VREF current), LVS of the DAC
+     - Met. The string draws 5.01 uA from VREF at tt, 119.7 kOhm
+       (``signoff sim benches/blocks/blocks.toml ldo_dac_levels --corner tt``), and Magic
+       extracts every unit at w 0.69 and l 62.5 (``signoff run signoff/ldo_dac.toml``).
    * - R13
      - NM at 0.5 mA, EN drops for 0.1 us and SS restarts with VOUT still near 0.34 V,
        above code 0. The EA cuts the pass device off, and the ramp would have to catch
        VOUT on the way down, which a model of offsets and linear poles cannot show.
      - serious
      - The VOUT clamp that is on with the park empties the decap before SS starts, so
-       every ramp starts from 0 V. A transistor run re-enables with VOUT charged. The
-       model must still add pass-device cut-off, load discharge and the EA's current limit.
-     - reentry (ramp_steps after a 0.1 us EN drop, tt)
-     - Met. Step 0 is 0.62 to 0.85 LSB and all 16 steps are good at every corner and load (wake). Test-mode code error at most 4.23 mV (testmode, ss_1v62_0c, 5 mA).3
+       every ramp starts from 0 V. The model must still add pass-device cut-off, load
+       discharge and the EA's current limit.
+     - reentry (ramp_steps after a 0.1 us EN drop)
+     - Met on transistors. 16 good steps at every corner at 0.5 mA (reentry). The model part
+       is not built yet (model_reentry in signoff/pending).
 
-Changes made on transistors
----------------------------
+Changes made on the first transistor cut
+----------------------------------------
 
-The first transistor runs changed the plan in five places, each described in its note:
-
-- The park holds the pass device near the current that code 0 needs, and a clamp on VOUT takes
-  that current while the park is on.
-- The EA sees code 0 instead of VSS while the gate is parked, so hold is asserted only while SD
-  is held.
-- The bleeder is 200 uA and runs on codes 0 to 7 only.
-- The DAC moves the Y ends to the next segment one code early.
-- The EA input pair is a standard-threshold device.
-
-These changes were reviewed by a reviewer who had no part in them, working concrete cases by
-hand and with short runs. Changes 1, 2, 4 and 5 were found sound. The review added these
-findings:
+The first transistor runs changed the plan in five places, each described in its note: the park
+sits near the code-0 current with a VOUT clamp, the EA sees code 0 while the gate is parked, the
+bleeder is 200 uA on codes 0 to 7, the DAC moves its Y ends one code early, and the EA pair is a
+standard-threshold device. These changes were reviewed with concrete cases and short runs, and
+changes 1, 2, 4 and 5 were found sound. The review added these findings:
 
 .. list-table::
    :header-rows: 1
@@ -154,25 +171,119 @@ findings:
    * - R14
      - The SS loop at codes 1, 2, 5, 8, 9, 10, 12 and 13 takes its reference from a 450 to
        600 kOhm Y tap, which the input pair couples to fb through its tail. With the bleeder
-       off from code 8 the margin fell to 38 degrees at ff_1v98_85c and 0.5 mA, where the row
-       saw only codes 0 and 3.
+       off from code 8 the margin fell under 45 degrees at ff_1v98_85c and 0.5 mA, where
+       the row saw only codes 0 and 3.
      - serious
-     - A 4.4 pF feed-forward capacitor across the upper divider leg, and the SS row now
-       covers codes 0, 1, 3 and 9.
+     - A 4.4 pF feed-forward capacitor across the upper divider leg, the SS row over codes
+       0, 1, 3 and 9, and later a smaller input pair (R17).
      - loop (ss_pm_deg)
-     - Met. At least 51.4 degrees (loop, ff_1v98_85c, 0.5 mA).
+     - Met. At least 54.3 degrees (loop, ff_1v98_85c, 0.5 mA).
    * - R15
      - The note on the lost first code quoted step 0 against VOUT at time zero, not against
        VOUT at the end of the park, and so overstated the margin.
      - minor
      - Note corrected. Steps are counted from the end of the park.
      - wake (step_0_lsb)
-     - 0.62 to 0.85 LSB (wake, four corners, both loads).
+     - Met. 0.63 to 0.81 LSB (wake).
    * - R16
      - With EN high and CLK stopped during the park, the pass device feeds the VOUT clamp for
-       as long as CLK stays stopped, 0.23 to 0.54 mA over the corners.
+       as long as CLK stays stopped, a fraction of a mA.
      - minor
-     - None yet. CLK must run while EN is high, and the datasheet must say so. A park limited by
-       a timer that runs without CLK would remove the condition.
-     - VIN current during the park in the reentry runs, read by the reviewer
+     - None yet. CLK must run while EN is high, as the README's port table says. A park
+       limited by a timer that runs without CLK would remove the condition.
+     - VIN current during the park in the reentry runs
      - Open, as a condition of use.
+
+Review of the first transistor cut
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - R17
+     - The sequencer holds each code 1.25 us and the loop did not keep up. At ss_1v62_85c
+       and 0.5 mA every code ended 16 to 20 mV short, and the code-end levels of the real
+       ramp had 0.29 LSB of DNL with no mismatch.
+     - serious
+     - EA tail raised to 10 uA and the input pair cut to 59 um2 of gate, so gm1/Cc rises
+       and the Y taps settle faster (notes on ramp tracking and on the pair and the Y taps).
+     - wake (track_dnl_lsb) at every corner and both loads (ramp_tracking), and under 20
+       samples at ss_1v62_85c and 5 mA (ramp_tracking_mismatch)
+     - Met. At most 0.105 LSB on the nominal runs (ss_1v62_85c, 5 mA) and 0.122 LSB over the
+       20 samples (sample 8). The aim of 0.1 LSB is met at every point but that one.
+   * - R18
+     - The EA's offset under mismatch (sigma 2.2 mV at VOUT) on top of the 4.23 mV of
+       systematic error left little margin on code_error.
+     - serious
+     - Folding sinks and bias mirrors at L 3, load mirror at 160/2, pair at 59 um2. The
+       systematic part is the DAC's segment loading (a few mV across each segment's codes),
+       the drop of VREF's source and the load regulation (note on the EA offset under
+       mismatch).
+     - testmode under 20 samples at tt and ss_1v62_0c, 5 mA (code_error_mismatch)
+     - Met. At most 7.32 mV (ss_1v62_0c, sample 8). Nominal code error at most 2.49 mV.
+   * - R19
+     - At ss_1v62_0c in NM the tail device and the load mirror had 75 and 78 mV, under the
+       4 UT that weak-inversion saturation needs.
+     - minor
+     - A short, wide pair lowers the tail node, and a narrow cascode bias diode gives the
+       mirror more drain voltage (note on EA headroom, with the operating-point table).
+     - ea_op (sat_margin_mv) at every corner (ea_headroom)
+     - Met. Every EA device keeps at least 16.8 mV above 4 UT (ea_op, ss_1v62_0c, 5 mA).
+   * - R20
+     - The DAC's X string drew 5 uA from VREF in every state, EN low included.
+     - minor
+     - An 8 um switch at the foot of the X string opens while SD is held (note on the
+       string foot).
+     - ldo_dac_levels block bench (iref_ua, rref_kohm, iref_hold_na)
+     - Met. With SD held VREF sees only tens of pA of leakage; running, 4.33 to 5.60 uA,
+       107 to 139 kOhm over the corners (note on the string foot).
+
+Findings of the later work
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - R21
+     - With the EA tail doubled first, the SS loop at codes 1 and 9 fell to 35 to 40 degrees
+       at the crossings with low resistors and capacitors and at ff_1v98_85c, because the
+       larger gm1 met the Y-tap coupling.
+     - serious
+     - Tail at 10 uA instead, and the smaller pair (R17).
+     - ``make crossings`` (doc/crossings.md), loop (ss_phase_margin)
+     - Met at every crossing and corner (doc/crossings.md, loop).
+   * - R22
+     - At ss_1v62_0c the EA block bench could not measure its gain at VIN less 0.15 V,
+       because the output did not reach it, and the run failed.
+     - minor
+     - The narrow cascode bias of R19 lifts the top of the output range. The gain there is
+       now measured at every corner and crossing. The top of the range still stays a little
+       under VIN less 0.15 V at this corner, which regulation never needs (note on EA headroom).
+     - ldo_ea_dc block bench (gain_hi_db, swing_hi_below_vin_v)
+     - Met as a run. 37.9 dB at VIN less 0.15 V at ss_1v62_0c
+       (``make block BENCH=ldo_ea_dc CORNER=ss_1v62_0c``).
+   * - R23
+     - The DAC and mux were schematics with estimated wire loads, while ramp_dnl is judged
+       on the extracted core.
+     - serious
+     - Both cells are drawn (layout/ldo_dac.py and layout/ldo_mux.py), pass DRC and LVS,
+       and every bench simulates their C-only extraction. The DAC's units stand in a
+       common-centroid row, so each string's centroid is at the array's centre.
+     - ``signoff run signoff/ldo_dac.toml`` (dac_dnl, 20 samples) and
+       ``signoff run signoff/ldo_mux.toml`` (handover_step)
+     - Met. Both end in SIGNOFF PASS: dac_dnl at most 0.048 LSB (ss_1v62_85c), handover
+       step at ref_ea at most 6.40 mV (ff_1v98_85c).

@@ -2,7 +2,7 @@
 .subckt eldstep_ldo VIN VSS VOUT VREF EN seg1 seg0 tap1 tap0 hold ref_sel park bleed bias_ok
 
 xbias VIN VSS EN ib_ea ib_pass bias_ok ldo_bias
-xdac VIN VSS VREF seg1 seg0 tap1 tap0 dac_out ldo_dac
+xdac VIN VSS VREF seg1 seg0 tap1 tap0 hold dac_out ldo_dac
 xmux VIN VSS VREF dac_out hold ref_sel ref_ea ldo_mux
 xea VIN VSS ref_ea fb gate ib_ea ldo_ea
 xpass VIN VSS VOUT gate fb ib_pass hold park bleed ldo_pass

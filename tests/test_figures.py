@@ -136,6 +136,28 @@ def test_wake_without_nm():
         figures.wake_figures(table, SUPPLY)
 
 
+def test_wake_tracking_dnl_both_orders():
+    for narrow, wide in ((3, 11), (11, 3)):
+        levels = ideal_levels()
+        levels[narrow] -= 0.4 * LSB
+        levels[wide] += 0.2 * LSB
+        result = figures.wake_figures(synthetic_wake(levels), SUPPLY)
+        assert result["track_dnl_lsb"] == pytest.approx(0.4, abs=0.005)
+
+
+def test_wake_missing_code_leaves_tracking_out():
+    table = synthetic_wake(ideal_levels())
+    codes = figures.decode_codes(table["v(seg1)"], table["v(seg0)"], table["v(tap1)"],
+                                 table["v(tap0)"], SUPPLY)
+    for name, bit in zip(("v(seg1)", "v(seg0)", "v(tap1)", "v(tap0)"), gray_controls(5)):
+        table[name][codes == 6] = bit * SUPPLY
+    result = figures.wake_figures(table, SUPPLY)
+    assert "track_dnl_lsb" not in result
+    assert result["step_5_lsb"] == pytest.approx(2.0, abs=0.01)
+    assert math.isnan(result["step_6_lsb"]) and math.isnan(result["step_7_lsb"])
+    assert result["ramp_steps"] == 13
+
+
 def synthetic_reentry(levels, vout_left=0.34, held_until=0.5e-6):
     """NM at 1.2 V, EN low from 1 us to 1.1 us with VOUT left at vout_left, then a second wake
     in which VOUT stays at vout_left until held_until (second-wake time)."""
@@ -193,6 +215,19 @@ def test_dnl_known_answer_both_orders():
         assert result == pytest.approx(0.25, abs=0.03)
 
 
+def test_dnl_wide_first_step():
+    # 1.6 LSB against a mean step of 15.6 / 15 LSB
+    levels = ideal_levels()
+    levels[0] -= 0.6 * LSB
+    assert figures.dnl(levels) == pytest.approx(1.6 / 1.04 - 1, rel=1e-9)
+
+
+def test_dnl_wide_last_step():
+    levels = ideal_levels()
+    levels[15] += 0.6 * LSB
+    assert figures.dnl(levels) == pytest.approx(1.6 / 1.04 - 1, rel=1e-9)
+
+
 def test_dnl_ideal_is_zero():
     assert figures.dnl(ideal_levels()) == pytest.approx(0.0, abs=1e-9)
 
@@ -200,6 +235,15 @@ def test_dnl_ideal_is_zero():
 def test_dnl_falling_levels_fail():
     with pytest.raises(figures.MeasureError):
         figures.dnl(ideal_levels()[::-1])
+
+
+def test_dnl_missing_level_fails():
+    levels = ideal_levels()
+    levels[7] = math.nan
+    with pytest.raises(figures.MeasureError):
+        figures.dnl(levels)
+    with pytest.raises(figures.MeasureError):
+        figures.dnl(ideal_levels()[:15])
 
 
 # INPUTS
@@ -301,22 +345,38 @@ def test_positive_feedback_sign():
     assert figures.loop_margins(frequency, -exact)["dc_sign"] == -1
 
 
+def write_loop_table(path, frequency, voltage_ratio, current_ratio):
+    with open(path, "w") as handle:
+        handle.write("frequency tv tv ti ti\n")
+        for row in zip(frequency, voltage_ratio, current_ratio):
+            handle.write(f"{row[0]:.9e} {row[1].real:.9e} {row[1].imag:.9e} "
+                         f"{row[2].real:.9e} {row[2].imag:.9e}\n")
+
+
 def test_loop_worst_state_both_orders(tmp_path):
     frequency = np.logspace(1, 8, 281)
     for first, second in (((1e3, 3e6), (1e3, 2e5)), ((1e3, 2e5), (1e3, 3e6))):
         tables = {"loop_nm.dat": (1e3, 1e6), "loop_ss0.dat": first, "loop_ss1.dat": (1e3, 2e6),
                   "loop_ss3.dat": second, "loop_ss9.dat": (1e3, 2e6)}
         for name, poles in tables.items():
-            voltage_ratio, current_ratio, _ = bilateral_loop(frequency, poles=poles)
-            with open(tmp_path / name, "w") as handle:
-                handle.write("frequency tv tv ti ti\n")
-                for row in zip(frequency, voltage_ratio, current_ratio):
-                    handle.write(f"{row[0]:.9e} {row[1].real:.9e} {row[1].imag:.9e} "
-                                 f"{row[2].real:.9e} {row[2].imag:.9e}\n")
+            write_loop_table(tmp_path / name, frequency, *bilateral_loop(frequency, poles=poles)[:2])
         result = figures.loop_figures(str(tmp_path))
         assert result["ss_pm_deg"] == pytest.approx(min(result["ss0_pm_deg"], result["ss3_pm_deg"]))
         assert result["ss_pm_deg"] < 60 < max(result["ss0_pm_deg"], result["ss3_pm_deg"])
         assert result["pm_deg"] == result["nm_pm_deg"]
+
+
+def test_loop_sign_worst_state(tmp_path):
+    frequency = np.logspace(1, 8, 281)
+    for inverted in ("nm", "ss9"):
+        for state, name in figures.LOOP_STATES:
+            dc_gain = -1000.0 if state == inverted else 1000.0
+            voltage_ratio, current_ratio, _ = bilateral_loop(frequency, dc_gain=dc_gain)
+            write_loop_table(tmp_path / name, frequency, voltage_ratio, current_ratio)
+        result = figures.loop_figures(str(tmp_path))
+        assert [result[f"{state}_dc_sign"] for state, _ in figures.LOOP_STATES].count(-1) == 1
+        assert result[f"{inverted}_dc_sign"] == -1
+        assert result["dc_sign"] == -1
 
 
 def test_loop_missing_state_fails(tmp_path):

@@ -15,7 +15,7 @@ vtap0 tap0 0 0
 vhold hold 0 0
 vrefsel ref_sel 0 0
 
-xdac vin 0 vref seg1 seg0 tap1 tap0 dac_out ldo_dac
+xdac vin 0 vref seg1 seg0 tap1 tap0 hold dac_out ldo_dac
 xmux vin 0 vref dac_out hold ref_sel ref_ea ldo_mux
 * EA input and wiring
 cload ref_ea 0 0.3p
@@ -59,8 +59,16 @@ while k < 16
 end
 let iref_ua = 1e6 * iref_max
 let iref_spread_na = 1e9 * (iref_max - iref_min)
+let rref_kohm = 1e-3 * 0.6 / iref_max
+
+* SD held: the string foot opens
+alter vhold dc = $&supply
+op
+let iref_hold_na = -1e9 * i(vref)
 echo "dac_error_mv = $&worst_mv"
 echo "iref_ua = $&iref_ua"
 echo "iref_spread_na = $&iref_spread_na"
+echo "rref_kohm = $&rref_kohm"
+echo "iref_hold_na = $&iref_hold_na"
 .endc
 .end

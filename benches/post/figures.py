@@ -272,6 +272,9 @@ def wake_figures(table, supply):
         "ramp_steps": count_good_steps(steps),
         "vout_final_v": final,
     }
+    # A code that never appeared leaves the tracking figure out, so its row fails as missing.
+    if np.all(np.isfinite(levels)):
+        figures["track_dnl_lsb"] = dnl(levels)
     for code, step in enumerate(steps):
         figures[f"step_{code}_lsb"] = step
     return figures

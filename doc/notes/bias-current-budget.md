@@ -1,5 +1,5 @@
 # Bias over its current budget
 
-The first core ran at 1 uA per branch and drew 10.8 uA at ff_1v98_85c, with only the start-up and sense on top of it, against a 12 uA budget that must also feed both 2.5 uA outputs.
+The first core ran at 1 uA per branch. At ff_1v98_85c the core, the start-up and the sense alone took nearly the whole 12 uA budget, which must also feed both 2.5 uA outputs.
 
-The core was halved to 0.5 uA per branch with eight 18 kOhm resistor units, and the outputs are mirrored five to one. The whole block now draws 5.4 to 8.5 uA over the four corners (bias bench, iq_ua).
+We halved the core to 0.5 uA per branch with eight 18 kOhm resistor units, and the outputs are mirrored five to one. The bias bench prints the block's current as iq_ua at each corner, and the quiescent row of the wake holds the current of the whole regulator. Its figure is in the README's results table.
