@@ -89,8 +89,8 @@ def main():
 
     out.append("* STRING FOOT")
     out.append("* Open while SD is held, so VREF feeds nothing while EN is low. The Y string")
-    out.append("* returns through x0 too. 8 um keeps the drop under 0.5 mV at ss_1v62_0c, and")
-    out.append("* it shifts every node by nearly the same amount, so it adds no DNL.")
+    out.append("* returns through x0 too. The drop across the switch shifts every node by nearly")
+    out.append("* the same amount, so it adds no DNL, and 8 um keeps that shift small at ss_1v62_0c.")
     out.append(mos("hold_in_n", "hold_b", "hold", "VSS", "n", 0.42))
     out.append(mos("hold_in_p", "hold_b", "hold", "VIN", "p", 0.84))
     out.append(mos("foot", "x0", "hold_b", "VSS", "n", 8))

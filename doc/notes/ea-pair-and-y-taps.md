@@ -13,4 +13,6 @@ The pair also sets most of the EA's offset, so matching asks for the opposite. W
 
 Tying the pair's well to VIN instead of to its tail made things worse: the gate-to-body capacitance then loads the tap directly, and the code-end DNL at ss_1v62_85c and 5 mA rose to 0.24 LSB with a 240/1 pair.
 
+The same coupling showed at the crossings with low resistors and capacitors, where a first pass with the tail doubled gave 35 to 40 degrees on codes 1 and 9 (doc/crossings.md now holds the pass on today's netlists, with every row met).
+
 We settled on a 168/0.35 pair (59 um2) and a 10 uA tail. The short, wide device also lowers the tail node, which the headroom at ss_1v62_0c needs (see the note on EA headroom). The SS loop's margin is held by the ss_phase_margin row at every corner.
