@@ -112,5 +112,5 @@ CI runs `.ci/run`, which installs the packages, builds the sequencer library and
 
 | Cores | Command | Wall time |
 |---|---|---|
-| 8 | `bash .ci/run` (JOBS unset) | 765 s |
+| 8 | `bash .ci/run` (JOBS unset) | 711 s |
 | 2 | `make test JOBS=2` | not measured yet |
