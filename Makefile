@@ -8,7 +8,7 @@ PYTHON ?= python3
 # cores for signoff; empty lets signoff choose
 JOBS ?=
 
-.PHONY: all cosim dac layout layout-plots crossings wake block logic-reset unit signoff test clean
+.PHONY: all cosim dac layout layout-plots crossings wake block logic logic-reset flow unit signoff test clean
 
 all: cosim
 
@@ -68,6 +68,31 @@ logic-reset:
 	mkdir -p $(BUILD)/logic
 	iverilog -g2012 -o $(BUILD)/logic/reset.vvp rtl/ldo_seq.sv tests/logic/ldo_seq_reset_tb.sv
 	vvp -n $(BUILD)/logic/reset.vvp
+
+# SEQUENCER BENCHES IN ICARUS
+# Each log is printed and then searched for its figures, so that a bench that ends without
+# them fails here.
+LOGIC_BENCHES := reset sequence
+
+logic:
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/reset.vvp rtl/ldo_seq.sv tests/logic/ldo_seq_reset_tb.sv
+	iverilog -g2012 -o $(BUILD)/logic/sequence.vvp rtl/ldo_seq.sv tests/logic/ldo_seq_tb.sv
+	for bench in $(LOGIC_BENCHES); do \
+		vvp -n $(BUILD)/logic/$$bench.vvp > $(BUILD)/logic/$$bench.log 2>&1; \
+		status=$$?; \
+		cat $(BUILD)/logic/$$bench.log; \
+		[ $$status -eq 0 ] || exit 1; \
+	done
+	grep -q '^reset_unknowns = [0-9]' $(BUILD)/logic/reset.log
+	grep -q '^reset_wrong = [0-9]' $(BUILD)/logic/reset.log
+	grep -q '^failures = [0-9]' $(BUILD)/logic/sequence.log
+
+# SEQUENCER THROUGH ORFS
+FLOW_CORES ?= 2
+
+flow:
+	$(PYTHON) tools/run_flow.py --cores $(FLOW_CORES)
 
 # TESTS
 unit:

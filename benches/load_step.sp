@@ -37,7 +37,7 @@ rbleed bleed_source bleed 1k
 xdut vin 0 vout vref en seg1 seg0 tap1 tap0 hold ref_sel park bleed bias_ok eldstep_ldo
 
 .control
-save v(vout)
+save v(vout) v(ramp)
 tran 5n 30u
 meas tran vout_before avg v(vout) from=19u to=20u
 meas tran vout_min min v(vout) from=20u to=30u
@@ -47,5 +47,12 @@ let load_regulation_mv = 1000 * (vout_before - vout_after)
 echo "undershoot_mv = $&undershoot_mv"
 echo "load_regulation_mv = $&load_regulation_mv"
 echo "vout_before_v = $&vout_before"
+
+* CURVE
+let iload = v(vout) * (0.5m + 4.5m * v(ramp)) / 1.2
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata load_step.dat v(vout) iload
 .endc
 .end

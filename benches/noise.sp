@@ -42,5 +42,12 @@ noise v(vout) vreference dec 20 10 1meg
 setplot noise2
 let vout_uvrms = 1e6 * onoise_total
 echo "vout_uvrms = $&vout_uvrms"
+
+* DENSITY
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+option numdgt=6
+wrdata noise.dat onoise_spectrum
 .endc
 .end

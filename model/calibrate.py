@@ -1,0 +1,414 @@
+import os
+
+import numpy as np
+
+from model.spice import SimulationError, need, read_columns
+
+CODES = 16
+VREF = 0.6
+VREF_SOURCE_OHM = 100.0
+EA_GATE_LEVELS = (0.4, 0.8, 1.2)
+EA_SWEEP_V = 0.01
+EA_SWEEP_STEP_V = 0.0005
+EA_STEER_V = 0.3
+PASS_GATE_STEP_V = 0.01
+PASS_VOUT_STEP_V = 0.025
+CAPACITANCE_GATES = (0.3, 0.6, 0.8, 1.0, 1.2, 1.4)
+NOISE_POINTS = "dec 10 10 1meg"
+
+
+def gray_controls(code):
+    """seg1, seg0, tap1, tap0 of a ramp code: seg = (G3, G2), tap = (G1 ^ G3 ^ G2, G0)."""
+    gray = code ^ (code >> 1)
+    g3, g2, g1, g0 = (gray >> 3) & 1, (gray >> 2) & 1, (gray >> 1) & 1, gray & 1
+    return g3, g2, g1 ^ g3 ^ g2, g0
+
+
+def control_sources(names, levels):
+    return "\n".join(f"v{name} {name}_drive 0 {level}\nr{name} {name}_drive {name} 1k"
+                     for name, level in zip(names, levels))
+
+
+BIAS_FED = """
+* SUPPLY AND BIAS
+vsupply vin 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+xbias vin 0 en ib_ea ib_pass bias_ok ldo_bias
+"""
+
+
+# DAC AND MUX
+
+def dac_deck(supply):
+    lines = [BIAS_FED,
+             "* REFERENCE",
+             f"vref vref_source 0 {VREF}",
+             f"rref vref_source vref {VREF_SOURCE_OHM:g}",
+             "cref vref 0 10p",
+             control_sources(("seg1", "seg0", "tap1", "tap0", "hold", "ref_sel"), ["0"] * 6),
+             "xdac vin 0 vref seg1 seg0 tap1 tap0 hold dac_out ldo_dac",
+             "xmux vin 0 vref dac_out hold ref_sel ref_ea ldo_mux",
+             "cw_dac dac_out 0 15f",
+             "cw_ref ref_ea 0 30f",
+             "cw_vref vref 0 45f",
+             "* EA input as in the core, output held near its NM level",
+             "xea vin 0 ref_ea fb gate ib_ea ldo_ea",
+             "vfb fb 0 0.3",
+             "vgate gate 0 0.9",
+             "xpass_mirror ib_pass ib_pass 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             "* PROBE",
+             "iprobe 0 ref_ea dc 0 ac 1",
+             ".control"]
+
+    def state(label, seg1, seg0, tap1, tap0, hold, ref_sel):
+        out = [f"alter v{name} dc = {level * supply}" for name, level in
+               (("seg1", seg1), ("seg0", seg0), ("tap1", tap1), ("tap0", tap0), ("hold", hold),
+                ("ref_sel", ref_sel))]
+        out += [
+               "op",
+               "let level = v(ref_ea)",
+               "let iref = -i(vref)",
+               f'echo "level_{label} = $&level"',
+               f'echo "iref_{label} = $&iref"',
+               "alter vfb dc = $&level",
+               "destroy all",
+               "ac lin 1 10 10",
+               "let zlow = real(v(ref_ea))",
+               f'echo "rth_{label} = $&zlow"',
+               "destroy all",
+               "ac lin 1 1meg 1meg",
+               "let yhigh_re = real(1 / v(ref_ea))",
+               "let yhigh_im = imag(1 / v(ref_ea))",
+               f'echo "gth_hf_{label} = $&yhigh_re"',
+               f'echo "bth_hf_{label} = $&yhigh_im"',
+               "destroy all",
+               "alter vfb dc = 0.3"]
+        return out
+
+    for code in range(CODES):
+        lines += state(str(code), *gray_controls(code), 0, 0)
+    lines += state("held", 0, 0, 0, 0, 1, 0)
+    lines += state("nm", *gray_controls(CODES - 1), 0, 1)
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def read_dac(figures):
+    calibration = {}
+    for label in [str(code) for code in range(CODES)] + ["held", "nm"]:
+        level, iref, rth, gth, bth = need(figures, [f"level_{label}", f"iref_{label}", f"rth_{label}",
+                                                     f"gth_hf_{label}", f"bth_hf_{label}"], "dac")
+        calibration[label] = {"level": level, "iref": iref, "rth": rth,
+                              "cth": bth / (2 * np.pi * 1e6)}
+    return calibration
+
+
+# ERROR AMPLIFIER
+
+def ea_deck(supply, common_modes):
+    lines = [BIAS_FED,
+             "xpass_mirror ib_pass ib_pass 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             "* INPUTS: ref at the common mode, fb = ref - e",
+             "vcm ref 0 0.3",
+             "ve ref fb 0",
+             "xea vin 0 ref fb out ib_ea ldo_ea",
+             "vout out 0 0.9",
+             ".control",
+             "set wr_singlescale",
+             "option numdgt=8"]
+    index = 0
+    for common_mode in common_modes:
+        lines.append(f"alter vcm dc = {common_mode:.6f}")
+        for gate in EA_GATE_LEVELS:
+            lines.append(f"alter vout dc = {gate}")
+            lines.append(f"dc ve {-EA_SWEEP_V} {EA_SWEEP_V} {EA_SWEEP_STEP_V}")
+            lines.append(f"wrdata transfer_{index}.dat -i(vout)")
+            lines.append("destroy all")
+            index += 1
+    # output range, whole tail steered each way
+    lines.append("alter vcm dc = 0.3")
+    for side, steer in (("sink", EA_STEER_V), ("source", -EA_STEER_V)):
+        lines.append(f"alter ve dc = {steer}")
+        lines.append(f"dc vout 0 {supply} 0.01")
+        lines.append(f"wrdata range_{side}.dat -i(vout)")
+        lines.append("destroy all")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def zero_crossing(x, y):
+    """x at which y crosses zero, linear between the two samples around it; the crossing must be single."""
+    sign = np.sign(y)
+    changes = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
+    changes = [index for index in changes if not (y[index] == 0 and index > 0 and y[index - 1] == 0)]
+    if len(changes) != 1:
+        raise SimulationError(f"{len(changes)} zero crossings where one is expected")
+    index = changes[0]
+    if y[index + 1] == y[index]:
+        return float(x[index])
+    return float(x[index] - y[index] * (x[index + 1] - x[index]) / (y[index + 1] - y[index]))
+
+
+def read_ea(folder, common_modes):
+    """Offset and transconductance over common mode and output level, and the output range.
+    The tables hold the current that the output sinks, which rises with e = ref - fb."""
+    offset = np.zeros((len(common_modes), len(EA_GATE_LEVELS)))
+    gm = np.zeros_like(offset)
+    index = 0
+    for row in range(len(common_modes)):
+        for column in range(len(EA_GATE_LEVELS)):
+            data = read_columns(os.path.join(folder, f"transfer_{index}.dat"), 2)
+            e, sink = data[:, 0], data[:, 1]
+            offset[row, column] = zero_crossing(e, sink)
+            gm[row, column] = float(np.interp(offset[row, column], e, np.gradient(sink, e)))
+            index += 1
+    if np.any(gm <= 0):
+        raise SimulationError("ea: the output does not sink more as e rises")
+    sink_range = read_columns(os.path.join(folder, "range_sink.dat"), 2)
+    source_range = read_columns(os.path.join(folder, "range_source.dat"), 2)
+    if np.max(sink_range[:, 1]) <= 0 or np.max(-source_range[:, 1]) <= 0:
+        raise SimulationError("ea: no output current when steered")
+    return {"common_modes": list(common_modes), "gate_levels": list(EA_GATE_LEVELS),
+            "offset": offset.tolist(), "gm": gm.tolist(),
+            "range_gate": sink_range[:, 0].tolist(),
+            "range_sink": sink_range[:, 1].tolist(), "range_source": (-source_range[:, 1]).tolist()}
+
+
+def ea_noise_deck(offset, gate):
+    return "\n".join([BIAS_FED,
+                      "xpass_mirror ib_pass ib_pass 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+                      f"vcm ref 0 {VREF - 0.0005}",
+                      f"ve ref fb dc {offset} ac 1",
+                      "xea vin 0 ref fb out ib_ea ldo_ea",
+                      "vsense out held 0",
+                      f"vout held 0 {gate}",
+                      "* output current as a voltage, so .noise can refer it to the input",
+                      "hsense current 0 vsense 1",
+                      ".control",
+                      "op",
+                      "let iq = -i(vsupply)",
+                      'echo "ea_supply_a = $&iq"',
+                      f"noise v(current) ve {NOISE_POINTS}",
+                      "setplot noise1",
+                      "set wr_singlescale",
+                      "option numdgt=8",
+                      "wrdata ea_noise.dat inoise_spectrum",
+                      ".endc"])
+
+
+# PASS DEVICE
+
+def pass_deck(supply, gate_levels):
+    lines = [BIAS_FED,
+             "xea_mirror ib_ea ib_ea 0 0 sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3",
+             "vvout vout 0 dc 1.2 ac 0",
+             "vgate gate 0 dc 0.9 ac 0",
+             control_sources(("hold", "park", "bleed"), ["0"] * 3),
+             "xpass vin 0 vout gate fb ib_pass hold park bleed ldo_pass",
+             ".control",
+             "set wr_singlescale",
+             "option numdgt=8",
+             "* pass device over gate and output",
+             f"dc vgate 0 {supply} {PASS_GATE_STEP_V} vvout 0 {supply} {PASS_VOUT_STEP_V}",
+             "let ipass = -i(vsupply)",
+             "wrdata pass.dat v(vout) ipass",
+             "destroy all",
+             "* divider, pass device off",
+             f"alter vgate dc = {supply}",
+             "op",
+             "let ratio = v(fb) / v(vout)",
+             "let idiv = -i(vvout)",
+             'echo "divider_ratio = $&ratio"',
+             'echo "divider_current = $&idiv"',
+             "destroy all",
+             "* VOUT sinks: divider, then with the bleeder, then with the clamp",
+             f"dc vvout 0 {supply} 0.01",
+             "wrdata vout_off.dat -i(vvout)",
+             "destroy all",
+             f"alter vbleed dc = {supply}",
+             f"dc vvout 0 {supply} 0.01",
+             "wrdata vout_bleed.dat -i(vvout)",
+             "destroy all",
+             "alter vbleed dc = 0",
+             f"alter vpark dc = {supply}",
+             f"dc vvout 0 {supply} 0.01",
+             "wrdata vout_clamp.dat -i(vvout)",
+             "destroy all",
+             "* gate while parked, and the park's own supply current",
+             "alter vvout dc = 0",
+             f"dc vgate 0 {supply} 0.005",
+             "wrdata gate_park.dat -i(vgate)",
+             "let isupply = -i(vsupply)",
+             "wrdata supply_park.dat isupply",
+             "destroy all",
+             "* gate pull-up while SD is held",
+             "alter vpark dc = 0",
+             f"alter vhold dc = {supply}",
+             f"dc vgate 0 {supply} 0.005",
+             "wrdata gate_hold.dat -i(vgate)",
+             "destroy all",
+             "alter vhold dc = 0",
+             "alter vvout dc = 1.2"]
+    # capacitances at 100 kHz, where the divider's conductance is small against them
+    for index, gate in enumerate(gate_levels):
+        lines += [f"alter vgate dc = {gate}",
+                  "alter vgate acmag = 1",
+                  "alter vvout acmag = 0",
+                  "ac lin 1 100k 100k",
+                  "let cgate = imag(-i(vgate)) / (2 * pi * 100k)",
+                  f'echo "cgate_{index} = $&cgate"',
+                  "destroy all",
+                  "alter vgate acmag = 0",
+                  "alter vvout acmag = 1",
+                  "ac lin 1 100k 100k",
+                  "let cmiller = -imag(-i(vgate)) / (2 * pi * 100k)",
+                  f'echo "cmiller_{index} = $&cmiller"',
+                  "let hfb_re = real(v(fb))",
+                  "let hfb_im = imag(v(fb))",
+                  f'echo "hfb_re_{index} = $&hfb_re"',
+                  f'echo "hfb_im_{index} = $&hfb_im"',
+                  "destroy all"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def read_pass(figures, folder, supply, gate_levels):
+    data = read_columns(os.path.join(folder, "pass.dat"), 3)
+    vout, current = data[:, 1], data[:, 2]
+    gates = np.round(np.arange(0, supply + 1e-9, PASS_GATE_STEP_V), 6)
+    if len(current) % len(gates):
+        raise SimulationError("pass.dat: the sweep is not a whole grid")
+    outputs = len(current) // len(gates)
+    grid = current.reshape(outputs, len(gates))
+    vout_grid = vout.reshape(outputs, len(gates))[:, 0]
+
+    ratio, divider_current = need(figures, ["divider_ratio", "divider_current"], "pass")
+    off = read_columns(os.path.join(folder, "vout_off.dat"), 2)
+    bleed = read_columns(os.path.join(folder, "vout_bleed.dat"), 2)
+    clamp = read_columns(os.path.join(folder, "vout_clamp.dat"), 2)
+    park = read_columns(os.path.join(folder, "gate_park.dat"), 2)
+    park_supply = read_columns(os.path.join(folder, "supply_park.dat"), 2)
+    hold = read_columns(os.path.join(folder, "gate_hold.dat"), 2)
+
+    # park source and pull-up as the current that each puts into the gate; the sweeps hold the
+    # current that vgate had to supply
+    if not np.array_equal(park[:, 0], hold[:, 0]):
+        raise SimulationError("pass: park and pull-up sweeps differ")
+    park_gate = zero_crossing(park[:, 0], park[:, 1])
+    park_supply_current = float(np.interp(park_gate, park_supply[:, 0], park_supply[:, 1]))
+
+    capacitance = []
+    for index in range(len(gate_levels)):
+        cgate, cmiller, hre, him = need(figures, [f"cgate_{index}", f"cmiller_{index}",
+                                                  f"hfb_re_{index}", f"hfb_im_{index}"], "pass")
+        capacitance.append((cgate, cmiller, complex(hre, him)))
+    resistance_total = 1.2 / divider_current
+    resistance_bottom = ratio * resistance_total
+    resistance_top = resistance_total - resistance_bottom
+    # feed-forward capacitor and fb's own capacitance from the divider's response at 100 kHz
+    feed_forward, fb_capacitance = solve_divider(capacitance[-1][2], 2 * np.pi * 1e5,
+                                                 resistance_top, resistance_bottom)
+    return {
+        "gates": gates.tolist(), "vouts": vout_grid.tolist(), "current": grid.tolist(),
+        "divider_top": resistance_top, "divider_bottom": resistance_bottom,
+        "vout_grid": off[:, 0].tolist(),
+        "bleed": (bleed[:, 1] - off[:, 1]).tolist(),
+        "clamp": (clamp[:, 1] - off[:, 1]).tolist(),
+        "gate_grid": park[:, 0].tolist(), "park_current": (-park[:, 1]).tolist(),
+        "pullup_current": (-hold[:, 1]).tolist(), "park_gate": park_gate, "park_supply": park_supply_current,
+        "cap_gates": list(gate_levels),
+        "cgate": [c[0] for c in capacitance], "cmiller": [c[1] for c in capacitance],
+        "feed_forward": feed_forward, "fb_capacitance": fb_capacitance,
+    }
+
+
+def solve_divider(transfer, omega, top, bottom):
+    """Cff and fb's capacitance to ground from H = v(fb)/v(vout) at one frequency:
+    (1/Rb + jw Cb) H = (1/Rt + jw Cff)(1 - H)."""
+    one_less = 1 - transfer
+    # unknowns x = (Cff, Cb); real and imaginary parts of jw Cff (1-H) - jw Cb H = H/Rb - (1-H)/Rt
+    rhs = transfer / bottom - one_less / top
+    matrix = np.array([[(1j * omega * one_less).real, (-1j * omega * transfer).real],
+                       [(1j * omega * one_less).imag, (-1j * omega * transfer).imag]])
+    solution = np.linalg.solve(matrix, np.array([rhs.real, rhs.imag]))
+    return float(solution[0]), float(solution[1])
+
+
+def pass_noise_deck(gate):
+    return "\n".join([BIAS_FED,
+                      "xea_mirror ib_ea ib_ea 0 0 sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3",
+                      "vsense vout held 0",
+                      "vvout held 0 1.2",
+                      f"vgate gate 0 dc {gate} ac 1",
+                      control_sources(("hold", "park", "bleed"), ["0"] * 3),
+                      "xpass vin 0 vout gate fb ib_pass hold park bleed ldo_pass",
+                      "* VOUT current as a voltage, output-referred",
+                      "hsense current 0 vsense 1",
+                      ".control",
+                      f"noise v(current) vgate {NOISE_POINTS}",
+                      "setplot noise1",
+                      "set wr_singlescale",
+                      "option numdgt=8",
+                      "wrdata pass_noise.dat onoise_spectrum",
+                      ".endc"])
+
+
+def nominal_gate(block, load=5e-3):
+    """Gate voltage at which the pass device carries the load and the divider at 1.2 V."""
+    current = np.asarray(block["current"])
+    row = int(np.argmin(np.abs(np.asarray(block["vouts"]) - 1.2)))
+    drain = current[row] - current[row, -1]
+    target = load + 1.2 / (block["divider_top"] + block["divider_bottom"])
+    # the drain current falls as the gate rises
+    return float(np.interp(-target, -drain, block["gates"]))
+
+
+# BIAS
+
+def bias_deck(root):
+    """The bias block's own start-up bench, as committed."""
+    with open(os.path.join(root, "benches", "bias.sp")) as handle:
+        lines = handle.read().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return lines[0], "\n".join(body)
+
+
+def read_bias(figures):
+    start, ok, current = need(figures, ["start_us", "bias_ok_us", "iout_ua"], "bias")
+    return {"start_s": start * 1e-6, "bias_ok_s": ok * 1e-6, "ea_bias_a": current * 1e-6}
+
+
+# WHOLE CALIBRATION
+
+def calibrate(runner, supply, temperature):
+    """Every block run that the model needs, at the runner's corner."""
+    calibration = {"supply": supply, "temperature": temperature}
+    figures, _ = runner.run("cal_dac", "ramp model calibration: DAC and mux levels", dac_deck(supply))
+    calibration["dac"] = read_dac(figures)
+    common_modes = [calibration["dac"][str(code)]["level"] for code in range(CODES)]
+    _, folder = runner.run("cal_ea", "ramp model calibration: EA transfer", ea_deck(supply, common_modes))
+    calibration["ea"] = read_ea(folder, common_modes)
+    gates = [gate for gate in CAPACITANCE_GATES if gate < supply - 0.05]
+    figures, folder = runner.run("cal_pass", "ramp model calibration: pass device and VOUT sinks",
+                                 pass_deck(supply, gates))
+    calibration["pass"] = read_pass(figures, folder, supply, gates)
+    ea = calibration["ea"]
+    nm_gate = nominal_gate(calibration["pass"])
+    offset = float(np.interp(calibration["dac"]["nm"]["level"], ea["common_modes"],
+                             np.asarray(ea["offset"])[:, EA_GATE_LEVELS.index(0.8)]))
+    figures, folder = runner.run("cal_ea_noise", "ramp model calibration: EA noise and supply current",
+                                 ea_noise_deck(offset, 0.8))
+    calibration["core_supply"] = need(figures, ["ea_supply_a"], "ea noise")[0]
+    noise = read_columns(os.path.join(folder, "ea_noise.dat"), 2)
+    calibration["noise"] = {"frequency": noise[:, 0].tolist(), "ea_input": noise[:, 1].tolist()}
+    figures, folder = runner.run("cal_pass_noise", "ramp model calibration: pass device noise",
+                                 pass_noise_deck(nm_gate))
+    noise = read_columns(os.path.join(folder, "pass_noise.dat"), 2)
+    if not np.allclose(noise[:, 0], calibration["noise"]["frequency"]):
+        raise SimulationError("pass noise: frequencies differ from the EA's")
+    calibration["noise"]["pass_output"] = noise[:, 1].tolist()
+    title, body = bias_deck(runner.root)
+    figures, _ = runner.run("cal_bias", title, body)
+    calibration["bias"] = read_bias(figures)
+    return calibration

@@ -1,0 +1,514 @@
+import math
+
+import numpy as np
+
+CODES = 16
+VOUT_NOMINAL = 1.2
+LSB = VOUT_NOMINAL / CODES
+CLOCK_PERIOD = 78.125e-9
+STEPS_PER_CLOCK = 8
+TIME_STEP = CLOCK_PERIOD / STEPS_PER_CLOCK
+BOLTZMANN = 1.380649e-23
+
+# Sequencer timing in CLK edges after EN and bias_ok are both high: two edges of reset release,
+# SD waiting from the third, then one code every 16 edges.
+RELEASE_EDGES = 2
+SS_EDGE = 18
+CODE_EDGES = 16
+BLEED_OFF_CODE = 8
+
+SD_HELD, SD_WAIT, SS, NM = 0, 1, 2, 3
+
+
+class CalibrationError(Exception):
+    """Calibration data that is missing, of the wrong shape, or not physical."""
+
+
+def table(calibration, *keys):
+    value = calibration
+    path = []
+    for key in keys:
+        path.append(str(key))
+        if not isinstance(value, dict) or key not in value:
+            raise CalibrationError(f"calibration has no {'.'.join(path)}")
+        value = value[key]
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise CalibrationError(f"calibration {'.'.join(path)} is not numeric") from None
+    if not np.all(np.isfinite(array)):
+        raise CalibrationError(f"calibration {'.'.join(path)} is not finite")
+    return array
+
+
+def rising(grid, name):
+    if grid.ndim != 1 or len(grid) < 2 or np.any(np.diff(grid) <= 0):
+        raise CalibrationError(f"{name} is not a rising grid")
+    return grid
+
+
+def limit(x, low, high):
+    """np.clip without its overhead, which dominates on short lane arrays."""
+    return np.minimum(np.maximum(x, low), high)
+
+
+def interpolate_with_slope(x, grid, values):
+    """Piecewise-linear value and slope, held flat outside the grid."""
+    x = limit(x, grid[0], grid[-1])
+    index = limit(np.searchsorted(grid, x) - 1, 0, len(grid) - 2)
+    slope = (values[index + 1] - values[index]) / (grid[index + 1] - grid[index])
+    return values[index] + slope * (x - grid[index]), slope
+
+
+def settle(value, target, time_constant, duration):
+    """First-order step of value towards target over duration, exact for a constant target."""
+    return target + (value - target) * np.exp(-duration / time_constant)
+
+
+# DAC
+
+def dac_network(x_units, y_units, segment_switch, foot, source, reference=0.6):
+    """Levels of the 16 codes and the reference current, by nodal analysis.
+
+    x_units: the four X units from the foot up; y_units: the 80 Y units from y_bot up.
+    The Y ends hang on X unit s through two switch resistances; on the fourth code of a
+    segment the ends have already moved to s + 1 and the output is X node s + 1.
+    Arrays may carry a leading axis of mismatch draws.
+    """
+    x_units = np.atleast_2d(x_units)
+    y_units = np.atleast_2d(y_units)
+    draws = x_units.shape[0]
+    y_total = y_units.sum(axis=1)
+    y_partial = np.cumsum(y_units, axis=1)
+    levels = np.zeros((draws, CODES))
+    currents = np.zeros((draws, CODES))
+    for code in range(CODES):
+        segment, quarter = divmod(code, 4)
+        hung = min(segment + 1, 3) if quarter == 3 else segment
+        # nodes: x0..x4 (x4 = VREF pin), y_bot, y_top
+        conductance = np.zeros((draws, 7, 7))
+        injection = np.zeros((draws, 7))
+
+        def branch(a, b, resistance):
+            g = 1.0 / resistance
+            conductance[:, a, a] += g
+            conductance[:, b, b] += g
+            conductance[:, a, b] -= g
+            conductance[:, b, a] -= g
+
+        for unit in range(4):
+            branch(unit, unit + 1, x_units[:, unit])
+        conductance[:, 0, 0] += 1.0 / foot
+        conductance[:, 4, 4] += 1.0 / source
+        injection[:, 4] = reference / source
+        branch(5, hung, np.full(draws, segment_switch))
+        branch(6, hung + 1, np.full(draws, segment_switch))
+        branch(5, 6, y_total)
+        nodes = np.linalg.solve(conductance, injection[..., None])[..., 0]
+        if quarter == 3:
+            levels[:, code] = nodes[:, segment + 1]
+        else:
+            fraction = y_partial[:, 20 * (quarter + 1) - 1] / y_total
+            levels[:, code] = nodes[:, 5] + fraction * (nodes[:, 6] - nodes[:, 5])
+        currents[:, code] = (reference - nodes[:, 4]) / source
+    return levels, currents
+
+
+class Dac:
+    """X/Y string with its switch resistances, fitted to the block's levels and reference current."""
+
+    SOURCE_OHM = 100.0
+
+    def __init__(self, calibration):
+        self.levels_measured = np.array([table(calibration, "dac", str(code), "level") for code in range(CODES)])
+        self.current_measured = np.array([table(calibration, "dac", str(code), "iref") for code in range(CODES)])
+        if np.any(np.diff(self.levels_measured) <= 0):
+            raise CalibrationError("DAC levels do not rise with the code")
+        self.thevenin = {}
+        for state in [str(code) for code in range(CODES)] + ["held", "nm"]:
+            level = float(table(calibration, "dac", state, "level"))
+            resistance = float(table(calibration, "dac", state, "rth"))
+            capacitance = float(table(calibration, "dac", state, "cth"))
+            if resistance <= 0 or capacitance <= 0:
+                raise CalibrationError(f"DAC state {state}: source resistance or capacitance not positive")
+            self.thevenin[state] = (level, resistance * capacitance)
+        self.unit, self.segment_switch, self.foot = self.fit()
+        self.levels, _ = self.network()
+
+    def network(self, x_units=None, y_units=None):
+        x_units = np.full(4, self.unit) if x_units is None else x_units
+        y_units = np.full(80, self.unit) if y_units is None else y_units
+        levels, currents = dac_network(x_units, y_units, self.segment_switch, self.foot, self.SOURCE_OHM)
+        return levels[0] if levels.shape[0] == 1 else levels, currents
+
+    def fit(self):
+        """Gauss-Newton on log(unit, switch, foot) against the 16 levels and currents."""
+        parameters = np.log([30e3, 1e3, 300.0])
+
+        def residual(logs):
+            unit, switch, foot = np.exp(logs)
+            levels, currents = dac_network(np.full(4, unit), np.full(80, unit), switch, foot, self.SOURCE_OHM)
+            return np.concatenate([(levels[0] - self.levels_measured) / 1e-4,
+                                   (currents[0] - self.current_measured) / self.current_measured / 1e-3])
+
+        for _ in range(30):
+            base = residual(parameters)
+            jacobian = np.empty((len(base), 3))
+            for index in range(3):
+                shifted = parameters.copy()
+                shifted[index] += 1e-4
+                jacobian[:, index] = (residual(shifted) - base) / 1e-4
+            step, *_ = np.linalg.lstsq(jacobian, -base, rcond=None)
+            parameters += np.clip(step, -1.0, 1.0)
+            if np.max(np.abs(step)) < 1e-7:
+                break
+        unit, switch, foot = np.exp(parameters)
+        return float(unit), float(switch), float(foot)
+
+
+# ERROR AMPLIFIER
+
+class ErrorAmplifier:
+    """Transconductor with an offset and gm over common mode and output level, and a current
+    limit that falls to zero at the ends of the output range. Its output sinks current when
+    e = ref - fb exceeds the offset."""
+
+    def __init__(self, calibration):
+        self.common_modes = rising(table(calibration, "ea", "common_modes"), "EA common modes")
+        self.gate_levels = rising(table(calibration, "ea", "gate_levels"), "EA gate levels")
+        shape = (len(self.common_modes), len(self.gate_levels))
+        self.offset = table(calibration, "ea", "offset")
+        self.gm = table(calibration, "ea", "gm")
+        if self.offset.shape != shape or self.gm.shape != shape:
+            raise CalibrationError("EA offset or gm table does not match its grid")
+        if np.any(self.gm <= 0):
+            raise CalibrationError("EA gm not positive")
+        self.range_gate = rising(table(calibration, "ea", "range_gate"), "EA output range")
+        self.range_sink = np.maximum(table(calibration, "ea", "range_sink"), 0.0)
+        self.range_source = np.maximum(table(calibration, "ea", "range_source"), 0.0)
+        if self.range_sink.shape != self.range_gate.shape or self.range_source.shape != self.range_gate.shape:
+            raise CalibrationError("EA output range tables do not match their grid")
+
+    def _grid(self, tables, common_mode, gate):
+        """Bilinear in common mode and output level, held flat outside the grid."""
+        common_mode = limit(common_mode, self.common_modes[0], self.common_modes[-1])
+        gate = limit(gate, self.gate_levels[0], self.gate_levels[-1])
+        row = limit(np.searchsorted(self.common_modes, common_mode) - 1, 0, len(self.common_modes) - 2)
+        column = limit(np.searchsorted(self.gate_levels, gate) - 1, 0, len(self.gate_levels) - 2)
+        u = (common_mode - self.common_modes[row]) / (self.common_modes[row + 1] - self.common_modes[row])
+        v = (gate - self.gate_levels[column]) / (self.gate_levels[column + 1] - self.gate_levels[column])
+        return [(1 - u) * (1 - v) * values[row, column] + u * (1 - v) * values[row + 1, column]
+                + (1 - u) * v * values[row, column + 1] + u * v * values[row + 1, column + 1]
+                for values in tables]
+
+    def offset_at(self, common_mode, gate):
+        return self._grid([self.offset], common_mode, gate)[0]
+
+    def sink_current(self, e, common_mode, gate, bias=1.0):
+        """Current that the output sinks, and its slopes against e and against the gate."""
+        offset, gm = self._grid([self.offset, self.gm], common_mode, gate)
+        gm = gm * bias
+        sink_limit, sink_slope = interpolate_with_slope(gate, self.range_gate, self.range_sink)
+        source_limit, source_slope = interpolate_with_slope(gate, self.range_gate, self.range_source)
+        sinking = (e - offset) > 0
+        limit = np.where(sinking, sink_limit, source_limit) * bias + 1e-15
+        limit_slope = np.where(sinking, sink_slope, -source_slope) * bias
+        sign = np.where(sinking, 1.0, -1.0)
+        ratio = np.tanh(gm * (e - offset) / limit)
+        current = limit * ratio
+        d_e = gm * (1 - ratio ** 2)
+        d_gate = sign * limit_slope * np.abs(ratio)
+        return current, d_e, d_gate
+
+
+# PASS DEVICE AND VOUT
+
+class PassDevice:
+    """Drain current over gate and VOUT from the block's sweep, less the supply current that the
+    bias draws with the gate at VIN, interpolated bilinearly in log current."""
+
+    FLOOR = 1e-12
+
+    def __init__(self, calibration):
+        self.supply = float(table(calibration, "supply"))
+        self.gates = rising(table(calibration, "pass", "gates"), "pass gate grid")
+        self.vouts = rising(table(calibration, "pass", "vouts"), "pass VOUT grid")
+        current = table(calibration, "pass", "current")
+        if current.shape != (len(self.vouts), len(self.gates)):
+            raise CalibrationError("pass current table does not match its grid")
+        drain = np.maximum(current - current[:, -1:], 0.0)
+        self.log_current = np.log(drain + self.FLOOR)
+
+    def current(self, gate, vout):
+        """Drain current and its slopes against gate and VOUT."""
+        gate = limit(gate, self.gates[0], self.gates[-1])
+        vout = limit(vout, self.vouts[0], self.vouts[-1])
+        column = limit(np.searchsorted(self.gates, gate) - 1, 0, len(self.gates) - 2)
+        row = limit(np.searchsorted(self.vouts, vout) - 1, 0, len(self.vouts) - 2)
+        width = self.gates[column + 1] - self.gates[column]
+        height = self.vouts[row + 1] - self.vouts[row]
+        u = (gate - self.gates[column]) / width
+        v = (vout - self.vouts[row]) / height
+        a = self.log_current[row, column]
+        b = self.log_current[row, column + 1]
+        c = self.log_current[row + 1, column]
+        d = self.log_current[row + 1, column + 1]
+        log_value = (1 - u) * (1 - v) * a + u * (1 - v) * b + (1 - u) * v * c + u * v * d
+        value = np.exp(log_value)
+        d_gate = value * ((1 - v) * (b - a) + v * (d - c)) / width
+        d_vout = value * ((1 - u) * (c - a) + u * (d - b)) / height
+        return value - self.FLOOR, d_gate, d_vout
+
+
+class PassBlock:
+    """Everything of the pass block around the device: divider, capacitors, bleeder, clamp,
+    park source and gate pull-up."""
+
+    def __init__(self, calibration, fb_load):
+        self.device = PassDevice(calibration)
+        self.divider_top = float(table(calibration, "pass", "divider_top"))
+        self.divider_bottom = float(table(calibration, "pass", "divider_bottom"))
+        if self.divider_top <= 0 or self.divider_bottom <= 0:
+            raise CalibrationError("divider resistances not positive")
+        self.vout_grid = rising(table(calibration, "pass", "vout_grid"), "VOUT sink grid")
+        self.bleed = table(calibration, "pass", "bleed")
+        self.clamp = table(calibration, "pass", "clamp")
+        self.gate_grid = rising(table(calibration, "pass", "gate_grid"), "gate grid")
+        self.park = table(calibration, "pass", "park_current")
+        self.pullup = table(calibration, "pass", "pullup_current")
+        self.park_supply = float(table(calibration, "pass", "park_supply"))
+        self.cap_gates = rising(table(calibration, "pass", "cap_gates"), "capacitance gate grid")
+        self.gate_capacitance = table(calibration, "pass", "cgate")
+        self.miller = table(calibration, "pass", "cmiller")
+        self.feed_forward = float(table(calibration, "pass", "feed_forward"))
+        self.fb_capacitance = float(table(calibration, "pass", "fb_capacitance")) + fb_load
+        if np.any(self.miller <= 0) or np.any(self.gate_capacitance <= self.miller) or self.feed_forward <= 0:
+            raise CalibrationError("pass block capacitances not physical")
+        for name in ("bleed", "clamp"):
+            if getattr(self, name).shape != self.vout_grid.shape:
+                raise CalibrationError(f"{name} table does not match its grid")
+        for name in ("park", "pullup"):
+            if getattr(self, name).shape != self.gate_grid.shape:
+                raise CalibrationError(f"{name} table does not match its grid")
+
+    def capacitances(self, gate):
+        """Gate to ground (less the Miller part) and gate to VOUT."""
+        total = np.interp(gate, self.cap_gates, self.gate_capacitance)
+        miller = np.interp(gate, self.cap_gates, self.miller)
+        return total - miller, miller
+
+
+# SEQUENCER
+
+class Sequencer:
+    """ldo_seq as seen by the analog blocks, one state per lane, updated on each CLK edge."""
+
+    def __init__(self, lanes):
+        self.state = np.full(lanes, SD_HELD)
+        self.code = np.zeros(lanes, dtype=int)
+        self.edges = np.zeros(lanes, dtype=int)
+        self.bleed = np.zeros(lanes, dtype=bool)
+
+    def reset(self, lanes_reset):
+        self.state[lanes_reset] = SD_HELD
+        self.code[lanes_reset] = 0
+        self.edges[lanes_reset] = 0
+        self.bleed[lanes_reset] = False
+
+    def clock(self, armed):
+        """One rising CLK edge; armed = EN and bias_ok, lanes not armed stay in reset."""
+        self.reset(~armed)
+        self.edges[armed] += 1
+        edges = self.edges
+        release = armed & (edges > RELEASE_EDGES)
+        self.state[release & (self.state == SD_HELD)] = SD_WAIT
+        start = release & (edges == SS_EDGE)
+        self.state[start] = SS
+        self.bleed[start] = True
+        step = release & (self.state == SS) & (edges > SS_EDGE) & ((edges - SS_EDGE) % CODE_EDGES == 0)
+        finish = step & (self.code == CODES - 1)
+        advance = step & ~finish
+        self.code[advance] += 1
+        self.bleed[advance & (self.code == BLEED_OFF_CODE)] = False
+        self.state[finish] = NM
+
+    @property
+    def hold(self):
+        return self.state == SD_HELD
+
+    @property
+    def park(self):
+        return self.state == SD_WAIT
+
+
+# REGULATOR
+
+class Regulator:
+    """The loop as four node equations, integrated by linearly implicit Euler:
+    ref_ea follows its source's Thevenin level; fb, gate and VOUT are coupled by the Miller and
+    feed-forward capacitors, the EA, the pass device and the VOUT sinks."""
+
+    def __init__(self, calibration, load_ohm, decap=1e-9):
+        self.supply = float(table(calibration, "supply"))
+        self.dac = Dac(calibration)
+        self.ea = ErrorAmplifier(calibration)
+        fb_load = float(table(calibration, "dac", "held", "cth"))
+        self.pass_block = PassBlock(calibration, fb_load)
+        self.bias_ok_delay = float(table(calibration, "bias", "bias_ok_s"))
+        self.bias_time_constant = float(table(calibration, "bias", "start_s")) / math.log(10)
+        self.core_current = float(table(calibration, "core_supply"))
+        if self.bias_ok_delay < 0 or self.bias_time_constant <= 0:
+            raise CalibrationError("bias start times not positive")
+        self.load_ohm = np.atleast_1d(np.asarray(load_ohm, dtype=float))
+        self.decap = decap
+        levels = np.array([self.dac.thevenin[str(code)][0] for code in range(CODES)])
+        # the fitted network's levels, with each code's source time constant from the block
+        self.code_level = self.dac.levels.copy()
+        self.code_tau = np.array([self.dac.thevenin[str(code)][1] for code in range(CODES)])
+        self.measured_levels = levels
+        self.held_level, self.held_tau = self.dac.thevenin["held"]
+        self.nm_level, self.nm_tau = self.dac.thevenin["nm"]
+
+    # NODE EQUATIONS
+
+    def flows(self, ref, fb, gate, vout, load, bias, hold, park, bleed_on):
+        """Inflows of (fb, gate, VOUT), their Jacobian, the capacitance matrix and the drain current."""
+        block = self.pass_block
+        lanes = np.broadcast(ref, fb, gate, vout, load).shape
+        e = ref - fb
+        sink, d_e, d_gate_ea = self.ea.sink_current(e, ref, gate, bias)
+        drain, d_gate_pass, d_vout_pass = block.device.current(gate, vout)
+        park_current, park_slope = interpolate_with_slope(gate, block.gate_grid, block.park)
+        pullup_current, pullup_slope = interpolate_with_slope(gate, block.gate_grid, block.pullup)
+        bleed_current, bleed_slope = interpolate_with_slope(vout, block.vout_grid, block.bleed)
+        clamp_current, clamp_slope = interpolate_with_slope(vout, block.vout_grid, block.clamp)
+        gate_in = -sink + park * park_current + hold * pullup_current
+        vout_in = (drain - vout / load - (vout - fb) / block.divider_top
+                   - bleed_on * bleed_current - park * clamp_current)
+        fb_in = (vout - fb) / block.divider_top - fb / block.divider_bottom
+
+        jacobian = np.zeros(lanes + (3, 3))
+        jacobian[..., 0, 0] = -1 / block.divider_top - 1 / block.divider_bottom
+        jacobian[..., 0, 2] = 1 / block.divider_top
+        jacobian[..., 1, 0] = d_e
+        jacobian[..., 1, 1] = -d_gate_ea + park * park_slope + hold * pullup_slope
+        jacobian[..., 2, 0] = 1 / block.divider_top
+        jacobian[..., 2, 1] = d_gate_pass
+        jacobian[..., 2, 2] = (d_vout_pass - 1 / load - 1 / block.divider_top
+                               - bleed_on * bleed_slope - park * clamp_slope)
+
+        ground, miller = block.capacitances(gate)
+        capacitance = np.zeros(lanes + (3, 3))
+        capacitance[..., 0, 0] = block.fb_capacitance + block.feed_forward
+        capacitance[..., 0, 2] = -block.feed_forward
+        capacitance[..., 1, 1] = ground + miller
+        capacitance[..., 1, 2] = -miller
+        capacitance[..., 2, 0] = -block.feed_forward
+        capacitance[..., 2, 1] = -miller
+        capacitance[..., 2, 2] = self.decap + miller + block.feed_forward
+        rhs = np.stack(np.broadcast_arrays(fb_in, gate_in, vout_in), axis=-1)
+        return rhs, jacobian, capacitance, drain
+
+    def small_signal(self, load_ohm, frequency):
+        """VOUT per volt of noise in series with the EA input, and per amp into VOUT, in NM."""
+        vout, gate = self.settled(self.nm_level, load_ohm)
+        ratio = self.pass_block.divider_bottom / (self.pass_block.divider_top + self.pass_block.divider_bottom)
+        fb = vout * ratio
+        _, jacobian, capacitance, _ = self.flows(np.array([self.nm_level]), np.array([fb]), np.array([gate]),
+                                                 np.array([vout]), np.array([load_ohm]), 1.0, 0.0, 0.0, 0.0)
+        jacobian, capacitance = jacobian[0], capacitance[0]
+        # noise at the EA input enters as a change of e, so as minus the fb column of the gate row
+        inputs = np.array([[0.0, 0.0], [-jacobian[1, 0], 0.0], [0.0, 1.0]])
+        transfer = np.array([np.linalg.solve(2j * np.pi * f * capacitance - jacobian, inputs)[2]
+                             for f in np.asarray(frequency, dtype=float)])
+        return transfer[:, 0], transfer[:, 1]
+
+    # STATIC SOLUTION
+
+    def settled(self, level, load_ohm, bleed=False):
+        """VOUT where the EA's output current is zero and the pass device carries the VOUT sinks."""
+        block = self.pass_block
+        ratio = block.divider_bottom / (block.divider_top + block.divider_bottom)
+        gate = self.supply - 0.8
+        vout = level / ratio
+        for _ in range(60):
+            offset = self.ea.offset_at(level, gate)
+            vout = (level - offset) / ratio
+            sink = vout / load_ohm + vout / (block.divider_top + block.divider_bottom)
+            if bleed:
+                sink += np.interp(vout, block.vout_grid, block.bleed)
+            low, high = 0.0, self.supply
+            for _ in range(60):
+                gate = 0.5 * (low + high)
+                current, _, _ = block.device.current(gate, vout)
+                if current > sink:
+                    low = gate
+                else:
+                    high = gate
+        return float(vout), float(gate)
+
+    # TRANSIENT
+
+    def run(self, enable, initial=None):
+        """enable: (steps, lanes) booleans of EN, one model step each. Returns per-step VOUT, VIN
+        current and the sequencer's state, code and bleed. initial may start every lane in NM with
+        a settled gate and VOUT."""
+        steps, lanes = enable.shape
+        if self.load_ohm.shape not in ((1,), (lanes,)):
+            raise ValueError("one load per lane, or one for all")
+        load = np.broadcast_to(self.load_ohm, (lanes,))
+        block = self.pass_block
+        sequencer = Sequencer(lanes)
+        ref = np.zeros(lanes)
+        fb = np.zeros(lanes)
+        gate = np.full(lanes, self.supply)
+        vout = np.zeros(lanes)
+        bias = np.zeros(lanes)
+        since_enable = np.zeros(lanes)
+        if initial:
+            ratio = block.divider_bottom / (block.divider_top + block.divider_bottom)
+            vout[:] = initial["vout"]
+            gate[:] = initial["gate"]
+            fb[:] = initial["vout"] * ratio
+            ref[:] = self.nm_level
+            bias[:] = 1.0
+            since_enable[:] = 1.0
+            sequencer.state[:] = NM
+            sequencer.code[:] = CODES - 1
+            sequencer.edges[:] = SS_EDGE + CODES * CODE_EDGES
+        out = {name: np.zeros((steps, lanes), dtype=np.float32) for name in ("vout", "iin", "gate")}
+        out.update({name: np.zeros((steps, lanes), dtype=np.int8) for name in ("state", "code", "bleed")})
+        bias_decay = math.exp(-TIME_STEP / self.bias_time_constant)
+        for step in range(steps):
+            en = enable[step]
+            since_enable = np.where(en, since_enable + TIME_STEP, 0.0)
+            bias = np.where(en, 1 - (1 - bias) * bias_decay, 0.0)
+            bias_ok = en & (since_enable >= self.bias_ok_delay)
+            if step % STEPS_PER_CLOCK == 0:
+                sequencer.clock(bias_ok)
+            else:
+                sequencer.reset(~bias_ok)
+            hold = sequencer.hold
+            park = sequencer.park
+            nm = sequencer.state == NM
+            bleed = sequencer.bleed
+
+            # ref_ea: exact first-order step towards the selected source
+            level = np.where(hold, self.held_level, np.where(nm, self.nm_level, self.code_level[sequencer.code]))
+            tau = np.where(hold, self.held_tau, np.where(nm, self.nm_tau, self.code_tau[sequencer.code]))
+            ref = settle(ref, level, tau, TIME_STEP)
+
+            rhs, jacobian, capacitance, drain = self.flows(ref, fb, gate, vout, load, bias, hold, park,
+                                                           bleed * bias)
+            change = np.linalg.solve(capacitance / TIME_STEP - jacobian, rhs[..., None])[..., 0]
+            fb = fb + change[:, 0]
+            gate = limit(gate + change[:, 1], 0.0, self.supply)
+            vout = limit(vout + change[:, 2], 0.0, self.supply)
+
+            out["vout"][step] = vout
+            out["gate"][step] = gate
+            out["iin"][step] = drain + bias * self.core_current + park * block.park_supply
+            out["state"][step] = sequencer.state
+            out["code"][step] = sequencer.code
+            out["bleed"][step] = bleed
+        return out

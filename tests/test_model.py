@@ -1,0 +1,301 @@
+import copy
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model import bench, ldo_model  # noqa: E402
+from model.calibrate import solve_divider, zero_crossing  # noqa: E402
+from model.ldo_model import CODES, LSB, TIME_STEP, CalibrationError, Regulator  # noqa: E402
+from model.spice import SimulationError, parse_figures, read_columns  # noqa: E402
+
+UNIT = 30e3
+
+
+# SYNTHETIC CALIBRATION
+
+def synthetic(sink_limit=9e-6, source_limit=14e-6, switch=700.0, foot=150.0, drain_scale=5e-3):
+    supply = 1.8
+    levels, currents = ldo_model.dac_network(np.full(4, UNIT), np.full(80, UNIT), switch, foot, 100.0)
+    dac = {str(code): {"level": float(levels[0, code]), "iref": float(currents[0, code]), "rth": 1e5,
+                       "cth": 1e-13} for code in range(CODES)}
+    dac["held"] = {"level": 0.0, "iref": 0.0, "rth": 1e3, "cth": 1e-13}
+    dac["nm"] = {"level": float(levels[0, -1]), "iref": float(currents[0, -1]), "rth": 2e3, "cth": 1e-13}
+    range_gate = np.round(np.arange(0, supply + 1e-9, 0.01), 6)
+    gates = np.round(np.arange(0, supply + 1e-9, 0.01), 6)
+    vouts = np.round(np.arange(0, supply + 1e-9, 0.025), 6)
+    overdrive = np.maximum(supply - gates[None, :] - 0.5, 0.0)
+    drain = drain_scale * overdrive ** 2 * np.minimum((supply - vouts[:, None]) / 0.3, 1.0)
+    vout_grid = np.round(np.arange(0, supply + 1e-9, 0.01), 6)
+    gate_grid = np.round(np.arange(0, supply + 1e-9, 0.005), 6)
+    frequency = np.logspace(1, 6, 51)
+    return {
+        "supply": supply, "temperature": 27.0, "core_supply": 2e-5,
+        "dac": dac,
+        "ea": {"common_modes": levels[0].tolist(), "gate_levels": [0.4, 0.8, 1.2],
+               "offset": np.zeros((CODES, 3)).tolist(), "gm": np.full((CODES, 3), 80e-6).tolist(),
+               "range_gate": range_gate.tolist(),
+               "range_sink": np.where(range_gate > 0.05, sink_limit, 0.0).tolist(),
+               "range_source": np.where(range_gate < supply - 0.05, source_limit, 0.0).tolist()},
+        "pass": {"gates": gates.tolist(), "vouts": vouts.tolist(), "current": drain.tolist(),
+                 "divider_top": 1e5, "divider_bottom": 1e5, "vout_grid": vout_grid.tolist(),
+                 "bleed": np.full(len(vout_grid), 2e-4).tolist(), "clamp": (vout_grid / 40).tolist(),
+                 "gate_grid": gate_grid.tolist(), "park_current": ((1.16 - gate_grid) / 3e3).tolist(),
+                 "pullup_current": ((supply - gate_grid) / 1e3).tolist(), "park_gate": 1.16,
+                 "park_supply": 3e-4, "cap_gates": [0.3, 0.8, 1.4], "cgate": [15e-12] * 3,
+                 "cmiller": [12e-12] * 3, "feed_forward": 4.4e-12, "fb_capacitance": 5e-14},
+        "bias": {"start_s": 0.45e-6, "bias_ok_s": 0.15e-6, "ea_bias_a": 2.5e-6},
+        "noise": {"frequency": frequency.tolist(), "ea_input": np.full(51, 50e-9).tolist(),
+                  "pass_output": np.full(51, 1e-11).tolist()},
+    }
+
+
+# DAC
+
+def ideal_switch_levels(foot=0.0):
+    """Hand solution with ideal switches: the 80-unit Y string shunts the X unit it hangs on."""
+    loaded = UNIT * 80 / 81
+    current = 0.6 / (3 * UNIT + loaded + foot)
+    levels = []
+    for code in range(CODES):
+        segment, quarter = divmod(code, 4)
+        base = current * (foot + segment * UNIT)
+        levels.append(base + current * UNIT if quarter == 3 else base + (quarter + 1) / 4 * current * loaded)
+    levels[-1] = 0.6
+    return np.array(levels), current
+
+
+def test_dac_with_ideal_switches_matches_the_hand_solution():
+    levels, currents = ldo_model.dac_network(np.full(4, UNIT), np.full(80, UNIT), 1e-3, 1e-3, 1e-6)
+    expected, current = ideal_switch_levels()
+    assert np.allclose(levels[0], expected, atol=1e-6)
+    # R_O = 3 R_X + R_X || 80 R_X at every code
+    assert np.allclose(currents[0], current, rtol=1e-5)
+
+
+def test_dac_foot_of_one_unit_known_level():
+    # code 3 is x1, with the Y string on the next unit: x1 = 2 R I, I = 0.6 / (R (4 + 80 / 81))
+    levels, _ = ldo_model.dac_network(np.full(4, UNIT), np.full(80, UNIT), 1e-3, UNIT, 1e-6)
+    assert levels[0, 3] == pytest.approx(1.2 / (4 + 80 / 81), abs=1e-6)
+    assert levels[0, 15] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_dac_fit_recovers_switch_and_foot():
+    dac = ldo_model.Dac(synthetic(switch=700.0, foot=150.0))
+    assert dac.unit == pytest.approx(UNIT, rel=1e-3)
+    assert dac.segment_switch == pytest.approx(700.0, rel=0.02)
+    assert dac.foot == pytest.approx(150.0, rel=0.02)
+
+
+def test_full_linearity_spread_scales_with_sigma():
+    dac = ldo_model.Dac(synthetic())
+    matched = bench.full_linearity(dac, 0.0, np.random.default_rng(1), draws=50)
+    assert np.ptp(matched) == 0.0
+    small = bench.full_linearity(dac, 5e-3, np.random.default_rng(1), draws=400)
+    large = bench.full_linearity(dac, 1e-2, np.random.default_rng(1), draws=400)
+    assert np.std(large) == pytest.approx(2 * np.std(small), rel=0.05)
+
+
+
+# KNOWN TRANSIENTS
+
+def test_reference_settles_as_an_rc_step():
+    assert ldo_model.settle(0.0, 1.0, 1e-6, 1e-6) == pytest.approx(1 - math.exp(-1), rel=1e-12)
+    assert ldo_model.settle(1.0, 0.0, 1e-6, 1e-6) == pytest.approx(math.exp(-1), rel=1e-12)
+
+
+def test_vout_discharges_through_the_load_with_en_low():
+    load = 2400.0
+    regulator = Regulator(synthetic(), load)
+    steps = int(4e-6 / TIME_STEP)
+    result = regulator.run(np.zeros((steps, 1), dtype=bool), initial={"vout": 1.2, "gate": 1.8, "nm": True})
+    # the pull-up holds the gate, so the Miller capacitor loads VOUT to ground
+    parallel = load * 2e5 / (load + 2e5)
+    time_constant = parallel * (1e-9 + 12e-12 + 4.4e-12)
+    index = int(round(time_constant / TIME_STEP)) - 1
+    assert result["vout"][index, 0] / 1.2 == pytest.approx(math.exp(-1), rel=0.02)
+
+
+def test_gate_slews_at_the_ea_current_limit():
+    # no pass current, so VOUT and fb stay at zero and the EA sinks its limit into the gate
+    calibration = synthetic(drain_scale=0.0)
+    regulator = Regulator(calibration, 2400.0)
+    steps = int(1e-6 / TIME_STEP)
+    result = regulator.run(np.ones((steps, 1), dtype=bool), initial={"vout": 0.0, "gate": 1.8, "nm": True})
+    # the gate sees its own 3 pF and the 12 pF Miller capacitor to a VOUT held by 1 nF
+    assert 1.8 - result["gate"][-1, 0] == pytest.approx(9e-6 / 15e-12 * steps * TIME_STEP, rel=0.03)
+
+
+def test_ea_limits_in_both_orders():
+    for sink_limit, source_limit in ((9e-6, 14e-6), (14e-6, 9e-6)):
+        ea = ldo_model.ErrorAmplifier(synthetic(sink_limit, source_limit))
+        sink, _, _ = ea.sink_current(np.array([1.5, -1.5]), np.array([0.3, 0.3]), np.array([0.9, 0.9]))
+        assert sink[0] == pytest.approx(sink_limit, rel=1e-3)
+        assert sink[1] == pytest.approx(-source_limit, rel=1e-3)
+
+
+def test_settled_vout_follows_the_offset():
+    calibration = synthetic()
+    calibration["ea"]["offset"] = np.full((CODES, 3), 2e-3).tolist()
+    regulator = Regulator(calibration, 240.0)
+    vout, _ = regulator.settled(regulator.code_level[7], 240.0)
+    assert vout == pytest.approx(2 * (regulator.code_level[7] - 2e-3), abs=2e-5)
+
+
+# SEQUENCER
+
+def test_sequencer_timing_matches_the_rtl():
+    sequencer = ldo_model.Sequencer(1)
+    states, codes, bleeds = [], [], []
+    for _ in range(300):
+        sequencer.clock(np.array([True]))
+        states.append(int(sequencer.state[0]))
+        codes.append(int(sequencer.code[0]))
+        bleeds.append(bool(sequencer.bleed[0]))
+    edge = {state: states.index(state) + 1 for state in (ldo_model.SD_WAIT, ldo_model.SS, ldo_model.NM)}
+    assert edge == {ldo_model.SD_WAIT: 3, ldo_model.SS: 18, ldo_model.NM: 18 + 16 * 16}
+    assert codes.index(1) + 1 == 34
+    assert bleeds.index(False, 20) + 1 == 18 + 16 * 8
+
+
+# FIGURES
+
+def staircase(levels, baseline=0.0):
+    """Per-step records of a ramp: 2 us of SD, 16 codes of 128 steps, then 5 us of NM."""
+    per_code = 128
+    state = [ldo_model.SD_WAIT] * 205 + [ldo_model.SS] * (CODES * per_code) + [ldo_model.NM] * 512
+    code = [0] * 205 + [index for index in range(CODES) for _ in range(per_code)] + [CODES - 1] * 512
+    vout = [baseline] * 205 + [levels[index] for index in range(CODES) for _ in range(per_code)]
+    vout += [levels[-1]] * 512
+    return np.array(vout), np.array(state), np.array(code)
+
+
+def test_cycle_figures_of_a_clean_ramp():
+    vout, state, code = staircase((np.arange(CODES) + 1) * LSB)
+    found = bench.cycle_figures(vout, np.full(len(vout), 1e-3), state, code, (0, len(vout)))
+    assert found["missed_steps"] == 0
+    assert found["ramp_dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert found["wake_us"] == pytest.approx((205 + 15 * 128) * TIME_STEP * 1e6, abs=0.02)
+    assert found["inrush_ma"] == pytest.approx(1.0)
+
+
+def test_cycle_figures_count_a_stuck_code():
+    levels = (np.arange(CODES) + 1) * LSB
+    levels[5] = levels[4]
+    vout, state, code = staircase(levels)
+    found = bench.cycle_figures(vout, np.zeros(len(vout)), state, code, (0, len(vout)))
+    # step 5 is 0 LSB and step 6 is 2 LSB
+    assert found["missed_steps"] == 2
+
+
+def test_cycle_figures_of_a_ramp_that_never_settles():
+    vout, state, code = staircase((np.arange(CODES) + 1) * LSB * 0.875)
+    found = bench.cycle_figures(vout, np.zeros(len(vout)), state, code, (0, len(vout)))
+    assert found["unsettled"] == 1
+    assert found["wake_us"] == pytest.approx(len(vout) * TIME_STEP * 1e6)
+    assert bench.worst([found, {"wake_us": 21.0}], "wake_us") == pytest.approx(found["wake_us"])
+    assert bench.worst([{"wake_us": 21.0}, found], "wake_us") == pytest.approx(found["wake_us"])
+    assert math.isnan(bench.worst([{"x": 1.0}, {"x": math.nan}], "x"))
+
+
+def test_code_error_in_both_orders_and_garbled():
+    model = np.arange(CODES) * 0.075
+    transistors = model.copy()
+    transistors[3] += 0.004
+    transistors[9] -= 0.002
+    assert bench.code_error(model, transistors) == pytest.approx(4.0)
+    assert bench.code_error(transistors, model) == pytest.approx(4.0)
+    with pytest.raises(ValueError):
+        bench.code_error(model[:15], transistors)
+    with pytest.raises(ValueError):
+        bench.code_error(np.where(model > 0.5, np.nan, model), transistors)
+
+
+def test_waveform_difference_known_answer():
+    time_a = np.linspace(0, 1e-6, 101)
+    time_b = np.linspace(0, 1e-6, 57)
+    assert bench.waveform_difference(time_a, time_a * 1e6, time_b, time_b * 1e6 + 0.005, 0, 1e-6) == \
+        pytest.approx(0.005)
+    bumped = time_a * 1e6
+    bumped[50] += 0.02
+    assert bench.waveform_difference(time_a, bumped, time_b, time_b * 1e6, 0, 1e-6) == pytest.approx(0.02)
+    assert bench.waveform_difference(time_b, time_b * 1e6, time_a, bumped, 0, 1e-6) == pytest.approx(0.02)
+    with pytest.raises(ValueError):
+        bench.waveform_difference(time_a, time_a, time_b, time_b, 0, 2e-6)
+
+
+def test_integrated_white_noise():
+    frequency = np.logspace(1, 6, 401)
+    assert bench.integrated_noise(frequency, np.full(401, 1e-6)) == pytest.approx(1e-6 * math.sqrt(1e6 - 10),
+                                                                                  rel=1e-6)
+    with pytest.raises(ValueError):
+        bench.integrated_noise(frequency[:200], np.full(200, 1e-6))
+
+
+def test_model_noise_of_synthetic_blocks_is_the_closed_loop_input_noise():
+    calibration = synthetic()
+    regulator = Regulator(calibration, 240.0)
+    frequency, density = bench.output_noise(regulator, calibration, 240.0)
+    # at low frequency the EA's input noise and the divider's are multiplied by 1 / ratio = 2
+    divider = math.sqrt(4 * ldo_model.BOLTZMANN * 300.15 * 5e4)
+    assert density[0] == pytest.approx(2 * math.hypot(50e-9, divider), rel=0.05)
+
+
+# BAD INPUT
+
+def test_missing_or_garbled_calibration_fails():
+    calibration = synthetic()
+    broken = copy.deepcopy(calibration)
+    del broken["pass"]["divider_top"]
+    with pytest.raises(CalibrationError):
+        Regulator(broken, 240.0)
+    broken = copy.deepcopy(calibration)
+    broken["ea"]["gm"][0][0] = "fast"
+    with pytest.raises(CalibrationError):
+        Regulator(broken, 240.0)
+    broken = copy.deepcopy(calibration)
+    broken["pass"]["cmiller"][1] = float("nan")
+    with pytest.raises(CalibrationError):
+        Regulator(broken, 240.0)
+    broken = copy.deepcopy(calibration)
+    broken["dac"]["4"]["level"] = broken["dac"]["2"]["level"]
+    with pytest.raises(CalibrationError):
+        Regulator(broken, 240.0)
+
+
+def test_spice_output_readers_fail_on_bad_input(tmp_path):
+    assert parse_figures(["level_3 = 0.15", "noise"]) == {"level_3": 0.15}
+    with pytest.raises(SimulationError):
+        parse_figures(["level_3 = fast"])
+    with pytest.raises(SimulationError):
+        read_columns(str(tmp_path / "missing.dat"), 2)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 1\n1 x\n")
+    with pytest.raises(SimulationError):
+        read_columns(str(garbled), 2)
+
+
+def test_zero_crossing_and_divider_solution():
+    x = np.linspace(-1, 1, 21)
+    assert zero_crossing(x, x - 0.25) == pytest.approx(0.25)
+    assert zero_crossing(x, 0.25 - x) == pytest.approx(0.25)
+    with pytest.raises(SimulationError):
+        zero_crossing(x, x ** 2 - 0.25)
+    omega = 2 * math.pi * 1e5
+    top, bottom, feed_forward, ground = 1e5, 1e5, 4.4e-12, 60e-15
+    admittance_top = 1 / top + 1j * omega * feed_forward
+    admittance_bottom = 1 / bottom + 1j * omega * ground
+    transfer = admittance_top / (admittance_top + admittance_bottom)
+    found = solve_divider(transfer, omega, top, bottom)
+    assert found[0] == pytest.approx(feed_forward, rel=1e-6)
+    assert found[1] == pytest.approx(ground, rel=1e-6)
+
+
+def test_resistor_sigma_needs_the_kit(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(SimulationError):
+        bench.resistor_sigma(0.69, 62.5)

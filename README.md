@@ -47,6 +47,30 @@ The DAC and the mux are drawn by layout/ldo_dac.py and layout/ldo_mux.py (klayou
 
 ![DAC layout](doc/plots/ldo_dac_layout.png)
 
+## Ramp model
+
+model/ is a Python model of the ramp, written as the node equations of the loop (model/ldo_model.py). It holds:
+
+- the DAC as its resistor network solved node by node, with the unit, segment-switch and foot resistances fitted to the DAC and mux block's 16 levels and VREF current, and each code's source resistance and capacitance at ref_ea taken from the same run;
+- the EA as a transconductor whose offset and gm come from transfer sweeps at every code's common mode and three output levels, with its sink and source limits falling to zero at the ends of the output range;
+- the pass device as its measured drain current over gate and VOUT, interpolated in log current, and the Miller capacitor, the feed-forward capacitor, the divider, the bleeder, the VOUT clamp, the park source and the gate pull-up, each from the pass block's own sweeps;
+- VOUT with the 1 nF decap and the resistive load, the sequencer's SD held, SD waiting, SS and NM on the CLK edges of ldo_seq, and the bias start from the bias bench.
+
+The command bench `model` (`python3 -m model.bench`) calibrates all of this at each corner through signoff's header and netlist, so the DAC and mux are their extraction, then runs the transistor test-mode and re-entry benches at the same corner for comparison. It prints:
+
+- code_error_mv, the worst difference between model and transistors over the 16 settled test-mode codes;
+- reentry_difference_mv, the worst difference from the transistor re-entry bench at 0.5 mA, over the whole waveform from EN's drop (pass cut-off, load discharge, the clamp and the EA's current limit all act there);
+- over 1,000 gating cycles at each of 0.5 and 5 mA, from a fixed seed (bursts of 28 to 45 us, three in ten off times short enough that VOUT is still charged), the worst wake time, handover overshoot, inrush, missed steps and real-ramp DNL, and the count of cycles that never settled;
+- the full linearity, DNL over 1,000 draws of every string unit from the kit's res_high_po mismatch coefficient, as mean plus 3 sigma and worst;
+- the output noise from the EA's and the pass block's .noise densities and the divider's thermal noise, through the model's small-signal loop in NM (an estimate, because ngspice has no periodic noise analysis).
+
+Each figure is held by a row of signoff/eldstep_ldo.toml (model_agreement and the model_* rows). The pass device is a table, not a closed form, because the polynomial fits that were tried missed the sweep by several percent (doc/notes/model-pass-device.md). The bench takes about five minutes a corner on one core.
+
+## Sequencer checks
+
+- tests/logic/ldo_seq_tb.sv is a self-checking testbench of rtl/ldo_seq.sv in Icarus around its own reference model of the sequence. It runs 200,000 CLK periods from a fixed seed with EN glitches, bias_ok drop-outs, CLK stopped, TEST changes and random strobes, compares every output on every edge and while the clock is stopped, and prints `failures = N`. `make logic` runs it with the reset test.
+- tools/run_flow.py takes the sequencer through the stock ORFS flow on sky130hd (flow/config.mk, flow/constraint.sdc) at 12.8 MHz with the slow and fast Liberty and a 5% derate, then times the routed design with one corner loaded at a time and prints route_violations, setup_slack_ns and hold_slack_ns. `make flow` runs it into build/flow in under three minutes on two cores.
+
 ## Results
 
 The whole-circuit benches of signoff/eldstep_ldo.toml simulate the C-only extraction of the DAC and mux, with the bias, the EA and the pass device as schematics. The bias bench holds the bias block alone (schematic), and the logic bench runs the RTL. The figures are from `signoff run signoff/eldstep_ldo.toml` (report in build/signoff/eldstep_ldo/report.json) over the four corners (tt; ss at 1.62 V, 0 C and 85 C with high resistors and capacitors; ff at 1.98 V, 85 C with low ones), and from the two drawn cells' own runs. Each gives the worst value with the bench, corner and load that made it. This is not a sign-off: the verdict today is SIGNOFF OPEN, because the rows and parts in signoff/pending are not done yet.
@@ -94,6 +118,7 @@ The project needs:
 - ngspice 45 with its XSPICE d_cosim model, Verilator and Icarus Verilog;
 - Python 3 with NumPy 2.0 or later, matplotlib and pytest, and a Python with the klayout module for the layout scripts ($PYTHON_EXE where it is set);
 - the sky130A variant of the SKY130 PDK under $PDK_ROOT, with Magic, netgen and KLayout for the drawn core;
+- OpenROAD, Yosys and the OpenROAD flow scripts under $FLOW_HOME, for the sequencer's flow;
 - `signoff`, the project's sign-off command. It runs the benches over the corners, checks the drawn cells and holds every figure to the specification. Its report lies in build/signoff/NAME/report.json, one folder per configuration. The last line of its output is the verdict, and only SIGNOFF PASS is signed off.
 
 Run the main job, the wake at typical (it prints the wake figures and draws VOUT, the DAC code and the VIN current less the load into build/wake_tt_5ma.png):
