@@ -8,7 +8,7 @@ PYTHON ?= python3
 # cores for signoff; empty lets signoff choose
 JOBS ?=
 
-.PHONY: all cosim dac layout layout-plots crossings wake block logic logic-reset flow unit signoff test clean
+.PHONY: all cosim dac layout layout-plots datasheet crossings wake block logic logic-reset flow unit signoff test clean
 
 all: cosim
 
@@ -44,6 +44,12 @@ layout-plots: $(LAYOUT_GDS)
 	for cell in $(LAYOUT_CELLS); do \
 		$(LAYOUT_PYTHON) tools/plot_layout.py $(BUILD)/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
 	done
+
+# DATASHEET, OUTSIDE CI
+# Reads the folders that the last whole signoff runs left in build/signoff, so run
+# `signoff run` on each configuration first.
+datasheet: layout-plots
+	$(PYTHON) tools/make_datasheet.py
 
 # CROSSINGS, OUTSIDE CI
 # Each block's shortest bench, the wake at both loads and the loop at 0.5 mA, at the

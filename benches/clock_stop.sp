@@ -50,7 +50,8 @@ tran 5n 40u
 let iin = -i(vsupply)
 
 * STATES WHILE STOPPED
-* Each stop is judged over its last 3 us, once the park or the code has settled.
+* The states are read near the end of each stop, and the currents further down are averaged
+* over its last 3 us, once the park or the code has settled.
 let sd_park = 1e30
 let sd_hold = 1e30
 let ss_park = 1e30

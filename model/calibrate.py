@@ -7,6 +7,7 @@ from model.spice import SimulationError, need, read_columns
 CODES = 16
 VREF = 0.6
 VREF_SOURCE_OHM = 100.0
+SOURCE_SWEEP_TOP_HZ = 1e12
 EA_GATE_LEVELS = (0.4, 0.8, 1.2)
 EA_SWEEP_V = 0.01
 EA_SWEEP_STEP_V = 0.0005
@@ -41,8 +42,8 @@ xbias vin 0 en ib_ea ib_pass bias_ok ldo_bias
 # DAC AND MUX
 
 def dac_deck(supply):
-    lines = [BIAS_FED,
-             "* REFERENCE",
+    lines = ["* SUPPLY AND REFERENCE",
+             "vsupply vin 0 {vdd}",
              f"vref vref_source 0 {VREF}",
              f"rref vref_source vref {VREF_SOURCE_OHM:g}",
              "cref vref 0 10p",
@@ -52,14 +53,12 @@ def dac_deck(supply):
              "cw_dac dac_out 0 15f",
              "cw_ref ref_ea 0 30f",
              "cw_vref vref 0 45f",
-             "* EA input as in the core, output held near its NM level",
-             "xea vin 0 ref_ea fb gate ib_ea ldo_ea",
-             "vfb fb 0 0.3",
-             "vgate gate 0 0.9",
-             "xpass_mirror ib_pass ib_pass 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             "* The EA input is left off: the model couples it to ref_ea and fb itself.",
              "* PROBE",
              "iprobe 0 ref_ea dc 0 ac 1",
-             ".control"]
+             ".control",
+             "set wr_singlescale",
+             "option numdgt=8"]
 
     def state(label, seg1, seg0, tap1, tap0, hold, ref_sel):
         out = [f"alter v{name} dc = {level * supply}" for name, level in
@@ -71,19 +70,15 @@ def dac_deck(supply):
                "let iref = -i(vref)",
                f'echo "level_{label} = $&level"',
                f'echo "iref_{label} = $&iref"',
-               "alter vfb dc = $&level",
                "destroy all",
                "ac lin 1 10 10",
                "let zlow = real(v(ref_ea))",
                f'echo "rth_{label} = $&zlow"',
                "destroy all",
-               "ac lin 1 1meg 1meg",
-               "let yhigh_re = real(1 / v(ref_ea))",
-               "let yhigh_im = imag(1 / v(ref_ea))",
-               f'echo "gth_hf_{label} = $&yhigh_re"',
-               f'echo "bth_hf_{label} = $&yhigh_im"',
-               "destroy all",
-               "alter vfb dc = 0.3"]
+               f"ac dec 20 1k {SOURCE_SWEEP_TOP_HZ:g}",
+               "let magnitude = mag(v(ref_ea))",
+               f"wrdata source_{label}.dat magnitude",
+               "destroy all"]
         return out
 
     for code in range(CODES):
@@ -94,14 +89,94 @@ def dac_deck(supply):
     return "\n".join(lines)
 
 
-def read_dac(figures):
+def corner_frequency(frequency, magnitude):
+    """Frequency at which an impedance has fallen to 1/sqrt(2) of its low-frequency value."""
+    target = magnitude[0] / np.sqrt(2)
+    below = np.nonzero(magnitude <= target)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise SimulationError("the source impedance has no corner inside the sweep")
+    index = below[0]
+    fraction = (magnitude[index - 1] - target) / (magnitude[index - 1] - magnitude[index])
+    return float(10 ** (np.log10(frequency[index - 1])
+                        + fraction * (np.log10(frequency[index]) - np.log10(frequency[index - 1]))))
+
+
+def read_dac(figures, folder):
+    """Level, reference current and source resistance of each state, and the time constant of
+    its source at ref_ea from the corner of its impedance. The Y taps are distributed RC lines,
+    so the corner gives their dominant time constant."""
     calibration = {}
     for label in [str(code) for code in range(CODES)] + ["held", "nm"]:
-        level, iref, rth, gth, bth = need(figures, [f"level_{label}", f"iref_{label}", f"rth_{label}",
-                                                     f"gth_hf_{label}", f"bth_hf_{label}"], "dac")
-        calibration[label] = {"level": level, "iref": iref, "rth": rth,
-                              "cth": bth / (2 * np.pi * 1e6)}
+        level, iref, rth = need(figures, [f"level_{label}", f"iref_{label}", f"rth_{label}"], "dac")
+        sweep = read_columns(os.path.join(folder, f"source_{label}.dat"), 2)
+        tau = 1 / (2 * np.pi * corner_frequency(sweep[:, 0], sweep[:, 1]))
+        calibration[label] = {"level": level, "iref": iref, "rth": rth, "tau": tau, "cth": tau / rth}
     return calibration
+
+
+STEP_START_S = 0.5e-6
+STEP_PERIOD_S = 1.25e-6
+STEP_EDGE_S = 2e-9
+
+
+def dac_step_deck(supply):
+    """The codes stepped as the sequencer steps them, from SD held, with ref_ea loaded as in the core
+    less the EA input."""
+    times = [STEP_START_S + code * STEP_PERIOD_S for code in range(CODES)]
+    waves = {name: [] for name in ("seg1", "seg0", "tap1", "tap0")}
+    for code, time in enumerate(times):
+        for name, level in zip(waves, gray_controls(code)):
+            waves[name].append((time, level * supply))
+    lines = ["* SUPPLY AND REFERENCE",
+             "vsupply vin 0 {vdd}",
+             f"vref vref_source 0 {VREF}",
+             f"rref vref_source vref {VREF_SOURCE_OHM:g}",
+             "cref vref 0 10p",
+             "* CONTROLS"]
+    for name, points in waves.items():
+        pwl = ["0", f"{points[0][1]}"]
+        for time, level in points[1:]:
+            previous = pwl[-1]
+            pwl += [f"{time:.9g}", previous, f"{time + STEP_EDGE_S:.9g}", f"{level}"]
+        lines.append(f"v{name} {name}_drive 0 pwl({' '.join(pwl)})")
+        lines.append(f"r{name} {name}_drive {name} 1k")
+    lines += [f"vhold hold_drive 0 pwl(0 {supply} {STEP_START_S:.9g} {supply} {STEP_START_S + STEP_EDGE_S:.9g} 0)",
+              "rhold hold_drive hold 1k",
+              "vref_sel ref_sel 0 0",
+              "xdac vin 0 vref seg1 seg0 tap1 tap0 hold dac_out ldo_dac",
+              "xmux vin 0 vref dac_out hold ref_sel ref_ea ldo_mux",
+              "cw_dac dac_out 0 15f",
+              "cw_ref ref_ea 0 30f",
+              "cw_vref vref 0 45f",
+              ".control",
+              "set wr_singlescale",
+              "option numdgt=8",
+              f"tran 1n {STEP_START_S + CODES * STEP_PERIOD_S:.9g}",
+              "wrdata steps.dat v(ref_ea)",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def step_time_constants(time, ref):
+    """For each code, the time from its edge to 63.2% of the way from the level before the edge to
+    the level at the end of the code."""
+    constants = []
+    for code in range(CODES):
+        edge = STEP_START_S + code * STEP_PERIOD_S
+        end = edge + STEP_PERIOD_S
+        before = float(np.interp(edge, time, ref))
+        after = float(np.interp(end - 2 * STEP_EDGE_S, time, ref))
+        if after - before <= 0:
+            raise SimulationError(f"dac steps: code {code} does not rise")
+        window = (time > edge) & (time < end)
+        target = before + (1 - np.exp(-1)) * (after - before)
+        crossed = np.nonzero(window & (ref >= target))[0]
+        if len(crossed) == 0:
+            raise SimulationError(f"dac steps: code {code} never settles")
+        index = crossed[0]
+        time_at = time[index - 1] + (target - ref[index - 1]) * (time[index] - time[index - 1]) / (ref[index] - ref[index - 1])
+        constants.append(max(time_at - edge - STEP_EDGE_S / 2, 1e-12))
+    return constants
 
 
 # ERROR AMPLIFIER
@@ -110,8 +185,8 @@ def ea_deck(supply, common_modes):
     lines = [BIAS_FED,
              "xpass_mirror ib_pass ib_pass 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
              "* INPUTS: ref at the common mode, fb = ref - e",
-             "vcm ref 0 0.3",
-             "ve ref fb 0",
+             "vcm ref 0 dc 0.3 ac 0",
+             "ve ref fb dc 0 ac 0",
              "xea vin 0 ref fb out ib_ea ldo_ea",
              "vout out 0 0.9",
              ".control",
@@ -126,6 +201,21 @@ def ea_deck(supply, common_modes):
             lines.append(f"wrdata transfer_{index}.dat -i(vout)")
             lines.append("destroy all")
             index += 1
+    # input capacitances at the NM common mode, differential then common
+    lines += [f"alter vcm dc = {common_modes[-1]:.6f}",
+              "alter vout dc = 0.8",
+              "alter ve acmag = 1",
+              "ac lin 1 1meg 1meg",
+              "let differential = abs(imag(i(ve))) / (2 * pi * 1meg)",
+              'echo "input_differential = $&differential"',
+              "destroy all",
+              "alter ve acmag = 0",
+              "alter vcm acmag = 1",
+              "ac lin 1 1meg 1meg",
+              "let common = abs(imag(i(vcm))) / (2 * pi * 1meg)",
+              'echo "input_common = $&common"',
+              "destroy all",
+              "alter vcm acmag = 0"]
     # output range, whole tail steered each way
     lines.append("alter vcm dc = 0.3")
     for side, steer in (("sink", EA_STEER_V), ("source", -EA_STEER_V)):
@@ -150,7 +240,7 @@ def zero_crossing(x, y):
     return float(x[index] - y[index] * (x[index + 1] - x[index]) / (y[index + 1] - y[index]))
 
 
-def read_ea(folder, common_modes):
+def read_ea(figures, folder, common_modes):
     """Offset and transconductance over common mode and output level, and the output range.
     The tables hold the current that the output sinks, which rises with e = ref - fb."""
     offset = np.zeros((len(common_modes), len(EA_GATE_LEVELS)))
@@ -169,7 +259,9 @@ def read_ea(folder, common_modes):
     source_range = read_columns(os.path.join(folder, "range_source.dat"), 2)
     if np.max(sink_range[:, 1]) <= 0 or np.max(-source_range[:, 1]) <= 0:
         raise SimulationError("ea: no output current when steered")
+    differential, common = need(figures, ["input_differential", "input_common"], "ea")
     return {"common_modes": list(common_modes), "gate_levels": list(EA_GATE_LEVELS),
+            "input_differential": differential, "input_common": common,
             "offset": offset.tolist(), "gm": gm.tolist(),
             "range_gate": sink_range[:, 0].tolist(),
             "range_sink": sink_range[:, 1].tolist(), "range_source": (-source_range[:, 1]).tolist()}
@@ -384,11 +476,17 @@ def read_bias(figures):
 def calibrate(runner, supply, temperature):
     """Every block run that the model needs, at the runner's corner."""
     calibration = {"supply": supply, "temperature": temperature}
-    figures, _ = runner.run("cal_dac", "ramp model calibration: DAC and mux levels", dac_deck(supply))
-    calibration["dac"] = read_dac(figures)
+    figures, folder = runner.run("cal_dac", "ramp model calibration: DAC and mux levels", dac_deck(supply))
+    calibration["dac"] = read_dac(figures, folder)
+    _, folder = runner.run("cal_dac_steps", "ramp model calibration: DAC steps at ref_ea", dac_step_deck(supply))
+    steps = read_columns(os.path.join(folder, "steps.dat"), 2)
+    for code, constant in enumerate(step_time_constants(steps[:, 0], steps[:, 1])):
+        calibration["dac"][str(code)]["tau_small_signal"] = calibration["dac"][str(code)]["tau"]
+        calibration["dac"][str(code)]["tau"] = constant
     common_modes = [calibration["dac"][str(code)]["level"] for code in range(CODES)]
-    _, folder = runner.run("cal_ea", "ramp model calibration: EA transfer", ea_deck(supply, common_modes))
-    calibration["ea"] = read_ea(folder, common_modes)
+    figures, folder = runner.run("cal_ea", "ramp model calibration: EA transfer and input",
+                                 ea_deck(supply, common_modes))
+    calibration["ea"] = read_ea(figures, folder, common_modes)
     gates = [gate for gate in CAPACITANCE_GATES if gate < supply - 0.05]
     figures, folder = runner.run("cal_pass", "ramp model calibration: pass device and VOUT sinks",
                                  pass_deck(supply, gates))

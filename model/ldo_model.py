@@ -19,6 +19,12 @@ BLEED_OFF_CODE = 8
 
 SD_HELD, SD_WAIT, SS, NM = 0, 1, 2, 3
 
+HELD_SOURCE = CODES
+NM_SOURCE = CODES + 1
+
+# fb's wire load in the analog top, which the pass block's own run does not hold
+FB_WIRE = 30e-15
+
 
 class CalibrationError(Exception):
     """Calibration data that is missing, of the wrong shape, or not physical."""
@@ -58,11 +64,6 @@ def interpolate_with_slope(x, grid, values):
     index = limit(np.searchsorted(grid, x) - 1, 0, len(grid) - 2)
     slope = (values[index + 1] - values[index]) / (grid[index + 1] - grid[index])
     return values[index] + slope * (x - grid[index]), slope
-
-
-def settle(value, target, time_constant, duration):
-    """First-order step of value towards target over duration, exact for a constant target."""
-    return target + (value - target) * np.exp(-duration / time_constant)
 
 
 # DAC
@@ -128,10 +129,10 @@ class Dac:
         for state in [str(code) for code in range(CODES)] + ["held", "nm"]:
             level = float(table(calibration, "dac", state, "level"))
             resistance = float(table(calibration, "dac", state, "rth"))
-            capacitance = float(table(calibration, "dac", state, "cth"))
-            if resistance <= 0 or capacitance <= 0:
-                raise CalibrationError(f"DAC state {state}: source resistance or capacitance not positive")
-            self.thevenin[state] = (level, resistance * capacitance)
+            time_constant = float(table(calibration, "dac", state, "tau"))
+            if resistance <= 0 or time_constant <= 0:
+                raise CalibrationError(f"DAC state {state}: source resistance or time constant not positive")
+            self.thevenin[state] = (level, resistance, time_constant / resistance)
         self.unit, self.segment_switch, self.foot = self.fit()
         self.levels, _ = self.network()
 
@@ -183,6 +184,10 @@ class ErrorAmplifier:
             raise CalibrationError("EA offset or gm table does not match its grid")
         if np.any(self.gm <= 0):
             raise CalibrationError("EA gm not positive")
+        self.input_differential = float(table(calibration, "ea", "input_differential"))
+        self.input_common = float(table(calibration, "ea", "input_common"))
+        if self.input_differential <= 0 or self.input_common <= 0:
+            raise CalibrationError("EA input capacitances not positive")
         self.range_gate = rising(table(calibration, "ea", "range_gate"), "EA output range")
         self.range_sink = np.maximum(table(calibration, "ea", "range_sink"), 0.0)
         self.range_source = np.maximum(table(calibration, "ea", "range_source"), 0.0)
@@ -264,7 +269,7 @@ class PassBlock:
     """Everything of the pass block around the device: divider, capacitors, bleeder, clamp,
     park source and gate pull-up."""
 
-    def __init__(self, calibration, fb_load):
+    def __init__(self, calibration):
         self.device = PassDevice(calibration)
         self.divider_top = float(table(calibration, "pass", "divider_top"))
         self.divider_bottom = float(table(calibration, "pass", "divider_bottom"))
@@ -281,7 +286,7 @@ class PassBlock:
         self.gate_capacitance = table(calibration, "pass", "cgate")
         self.miller = table(calibration, "pass", "cmiller")
         self.feed_forward = float(table(calibration, "pass", "feed_forward"))
-        self.fb_capacitance = float(table(calibration, "pass", "fb_capacitance")) + fb_load
+        self.fb_capacitance = float(table(calibration, "pass", "fb_capacitance")) + FB_WIRE
         if np.any(self.miller <= 0) or np.any(self.gate_capacitance <= self.miller) or self.feed_forward <= 0:
             raise CalibrationError("pass block capacitances not physical")
         for name in ("bleed", "clamp"):
@@ -352,8 +357,7 @@ class Regulator:
         self.supply = float(table(calibration, "supply"))
         self.dac = Dac(calibration)
         self.ea = ErrorAmplifier(calibration)
-        fb_load = float(table(calibration, "dac", "held", "cth"))
-        self.pass_block = PassBlock(calibration, fb_load)
+        self.pass_block = PassBlock(calibration)
         self.bias_ok_delay = float(table(calibration, "bias", "bias_ok_s"))
         self.bias_time_constant = float(table(calibration, "bias", "start_s")) / math.log(10)
         self.core_current = float(table(calibration, "core_supply"))
@@ -361,65 +365,77 @@ class Regulator:
             raise CalibrationError("bias start times not positive")
         self.load_ohm = np.atleast_1d(np.asarray(load_ohm, dtype=float))
         self.decap = decap
-        levels = np.array([self.dac.thevenin[str(code)][0] for code in range(CODES)])
-        # the fitted network's levels, with each code's source time constant from the block
-        self.code_level = self.dac.levels.copy()
-        self.code_tau = np.array([self.dac.thevenin[str(code)][1] for code in range(CODES)])
-        self.measured_levels = levels
-        self.held_level, self.held_tau = self.dac.thevenin["held"]
-        self.nm_level, self.nm_tau = self.dac.thevenin["nm"]
+        # each state's source at ref_ea: the fitted network's level for the codes, and the
+        # resistance and capacitance from the block
+        states = [str(code) for code in range(CODES)] + ["held", "nm"]
+        self.source_level = np.append(self.dac.levels, [self.dac.thevenin["held"][0], self.dac.thevenin["nm"][0]])
+        self.source_conductance = np.array([1 / self.dac.thevenin[state][1] for state in states])
+        self.source_capacitance = np.array([self.dac.thevenin[state][2] for state in states])
+        self.code_level = self.source_level[:CODES]
+        self.nm_level = self.source_level[CODES + 1]
 
     # NODE EQUATIONS
 
-    def flows(self, ref, fb, gate, vout, load, bias, hold, park, bleed_on):
-        """Inflows of (fb, gate, VOUT), their Jacobian, the capacitance matrix and the drain current."""
+    def flows(self, source, ref, fb, gate, vout, load, bias, hold, park, bleed_on):
+        """Inflows of (ref_ea, fb, gate, VOUT), their Jacobian, the capacitance matrix and the drain
+        current. source indexes the state's source at ref_ea: a code, then held, then NM."""
         block = self.pass_block
+        ea = self.ea
         lanes = np.broadcast(ref, fb, gate, vout, load).shape
         e = ref - fb
-        sink, d_e, d_gate_ea = self.ea.sink_current(e, ref, gate, bias)
+        sink, d_e, d_gate_ea = ea.sink_current(e, ref, gate, bias)
         drain, d_gate_pass, d_vout_pass = block.device.current(gate, vout)
         park_current, park_slope = interpolate_with_slope(gate, block.gate_grid, block.park)
         pullup_current, pullup_slope = interpolate_with_slope(gate, block.gate_grid, block.pullup)
         bleed_current, bleed_slope = interpolate_with_slope(vout, block.vout_grid, block.bleed)
         clamp_current, clamp_slope = interpolate_with_slope(vout, block.vout_grid, block.clamp)
+        conductance = self.source_conductance[source]
+        ref_in = (self.source_level[source] - ref) * conductance
+        fb_in = (vout - fb) / block.divider_top - fb / block.divider_bottom
         gate_in = -sink + park * park_current + hold * pullup_current
         vout_in = (drain - vout / load - (vout - fb) / block.divider_top
                    - bleed_on * bleed_current - park * clamp_current)
-        fb_in = (vout - fb) / block.divider_top - fb / block.divider_bottom
 
-        jacobian = np.zeros(lanes + (3, 3))
-        jacobian[..., 0, 0] = -1 / block.divider_top - 1 / block.divider_bottom
-        jacobian[..., 0, 2] = 1 / block.divider_top
-        jacobian[..., 1, 0] = d_e
-        jacobian[..., 1, 1] = -d_gate_ea + park * park_slope + hold * pullup_slope
-        jacobian[..., 2, 0] = 1 / block.divider_top
-        jacobian[..., 2, 1] = d_gate_pass
-        jacobian[..., 2, 2] = (d_vout_pass - 1 / load - 1 / block.divider_top
+        jacobian = np.zeros(lanes + (4, 4))
+        jacobian[..., 0, 0] = -conductance
+        jacobian[..., 1, 1] = -1 / block.divider_top - 1 / block.divider_bottom
+        jacobian[..., 1, 3] = 1 / block.divider_top
+        jacobian[..., 2, 0] = -d_e
+        jacobian[..., 2, 1] = d_e
+        jacobian[..., 2, 2] = -d_gate_ea + park * park_slope + hold * pullup_slope
+        jacobian[..., 3, 1] = 1 / block.divider_top
+        jacobian[..., 3, 2] = d_gate_pass
+        jacobian[..., 3, 3] = (d_vout_pass - 1 / load - 1 / block.divider_top
                                - bleed_on * bleed_slope - park * clamp_slope)
 
+        # the input pair couples ref_ea and fb through its gates and the tail
         ground, miller = block.capacitances(gate)
-        capacitance = np.zeros(lanes + (3, 3))
-        capacitance[..., 0, 0] = block.fb_capacitance + block.feed_forward
-        capacitance[..., 0, 2] = -block.feed_forward
-        capacitance[..., 1, 1] = ground + miller
-        capacitance[..., 1, 2] = -miller
-        capacitance[..., 2, 0] = -block.feed_forward
-        capacitance[..., 2, 1] = -miller
-        capacitance[..., 2, 2] = self.decap + miller + block.feed_forward
-        rhs = np.stack(np.broadcast_arrays(fb_in, gate_in, vout_in), axis=-1)
+        capacitance = np.zeros(lanes + (4, 4))
+        capacitance[..., 0, 0] = self.source_capacitance[source] + ea.input_common / 2 + ea.input_differential
+        capacitance[..., 0, 1] = -ea.input_differential
+        capacitance[..., 1, 0] = -ea.input_differential
+        capacitance[..., 1, 1] = (block.fb_capacitance + block.feed_forward + ea.input_common / 2
+                                  + ea.input_differential)
+        capacitance[..., 1, 3] = -block.feed_forward
+        capacitance[..., 2, 2] = ground + miller
+        capacitance[..., 2, 3] = -miller
+        capacitance[..., 3, 1] = -block.feed_forward
+        capacitance[..., 3, 2] = -miller
+        capacitance[..., 3, 3] = self.decap + miller + block.feed_forward
+        rhs = np.stack(np.broadcast_arrays(ref_in, fb_in, gate_in, vout_in), axis=-1)
         return rhs, jacobian, capacitance, drain
 
     def small_signal(self, load_ohm, frequency):
         """VOUT per volt of noise in series with the EA input, and per amp into VOUT, in NM."""
         vout, gate = self.settled(self.nm_level, load_ohm)
         ratio = self.pass_block.divider_bottom / (self.pass_block.divider_top + self.pass_block.divider_bottom)
-        fb = vout * ratio
-        _, jacobian, capacitance, _ = self.flows(np.array([self.nm_level]), np.array([fb]), np.array([gate]),
-                                                 np.array([vout]), np.array([load_ohm]), 1.0, 0.0, 0.0, 0.0)
+        _, jacobian, capacitance, _ = self.flows(NM_SOURCE, np.array([self.nm_level]), np.array([vout * ratio]),
+                                                 np.array([gate]), np.array([vout]), np.array([load_ohm]),
+                                                 1.0, 0.0, 0.0, 0.0)
         jacobian, capacitance = jacobian[0], capacitance[0]
-        # noise at the EA input enters as a change of e, so as minus the fb column of the gate row
-        inputs = np.array([[0.0, 0.0], [-jacobian[1, 0], 0.0], [0.0, 1.0]])
-        transfer = np.array([np.linalg.solve(2j * np.pi * f * capacitance - jacobian, inputs)[2]
+        # noise in series with the EA input acts as a change of e, which the gate row takes as -d_e
+        inputs = np.array([[0.0, 0.0], [0.0, 0.0], [jacobian[2, 0], 0.0], [0.0, 1.0]])
+        transfer = np.array([np.linalg.solve(2j * np.pi * f * capacitance - jacobian, inputs)[3]
                              for f in np.asarray(frequency, dtype=float)])
         return transfer[:, 0], transfer[:, 1]
 
@@ -476,7 +492,7 @@ class Regulator:
             sequencer.state[:] = NM
             sequencer.code[:] = CODES - 1
             sequencer.edges[:] = SS_EDGE + CODES * CODE_EDGES
-        out = {name: np.zeros((steps, lanes), dtype=np.float32) for name in ("vout", "iin", "gate")}
+        out = {name: np.zeros((steps, lanes), dtype=np.float32) for name in ("vout", "iin", "gate", "ref")}
         out.update({name: np.zeros((steps, lanes), dtype=np.int8) for name in ("state", "code", "bleed")})
         bias_decay = math.exp(-TIME_STEP / self.bias_time_constant)
         for step in range(steps):
@@ -493,20 +509,18 @@ class Regulator:
             nm = sequencer.state == NM
             bleed = sequencer.bleed
 
-            # ref_ea: exact first-order step towards the selected source
-            level = np.where(hold, self.held_level, np.where(nm, self.nm_level, self.code_level[sequencer.code]))
-            tau = np.where(hold, self.held_tau, np.where(nm, self.nm_tau, self.code_tau[sequencer.code]))
-            ref = settle(ref, level, tau, TIME_STEP)
-
-            rhs, jacobian, capacitance, drain = self.flows(ref, fb, gate, vout, load, bias, hold, park,
+            source = np.where(hold, HELD_SOURCE, np.where(nm, NM_SOURCE, sequencer.code))
+            rhs, jacobian, capacitance, drain = self.flows(source, ref, fb, gate, vout, load, bias, hold, park,
                                                            bleed * bias)
             change = np.linalg.solve(capacitance / TIME_STEP - jacobian, rhs[..., None])[..., 0]
-            fb = fb + change[:, 0]
-            gate = limit(gate + change[:, 1], 0.0, self.supply)
-            vout = limit(vout + change[:, 2], 0.0, self.supply)
+            ref = ref + change[:, 0]
+            fb = fb + change[:, 1]
+            gate = limit(gate + change[:, 2], 0.0, self.supply)
+            vout = limit(vout + change[:, 3], 0.0, self.supply)
 
             out["vout"][step] = vout
             out["gate"][step] = gate
+            out["ref"][step] = ref
             out["iin"][step] = drain + bias * self.core_current + park * block.park_supply
             out["state"][step] = sequencer.state
             out["code"][step] = sequencer.code

@@ -9,7 +9,8 @@ import pytest
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model import bench, ldo_model  # noqa: E402
-from model.calibrate import solve_divider, zero_crossing  # noqa: E402
+from model.calibrate import (STEP_PERIOD_S, STEP_START_S, corner_frequency, solve_divider,  # noqa: E402
+                             step_time_constants, zero_crossing)  # noqa: E402
 from model.ldo_model import CODES, LSB, TIME_STEP, CalibrationError, Regulator  # noqa: E402
 from model.spice import SimulationError, parse_figures, read_columns  # noqa: E402
 
@@ -22,9 +23,10 @@ def synthetic(sink_limit=9e-6, source_limit=14e-6, switch=700.0, foot=150.0, dra
     supply = 1.8
     levels, currents = ldo_model.dac_network(np.full(4, UNIT), np.full(80, UNIT), switch, foot, 100.0)
     dac = {str(code): {"level": float(levels[0, code]), "iref": float(currents[0, code]), "rth": 1e5,
-                       "cth": 1e-13} for code in range(CODES)}
-    dac["held"] = {"level": 0.0, "iref": 0.0, "rth": 1e3, "cth": 1e-13}
-    dac["nm"] = {"level": float(levels[0, -1]), "iref": float(currents[0, -1]), "rth": 2e3, "cth": 1e-13}
+                       "tau": 1e-8, "cth": 1e-13} for code in range(CODES)}
+    dac["held"] = {"level": 0.0, "iref": 0.0, "rth": 1e3, "tau": 1e-10, "cth": 1e-13}
+    dac["nm"] = {"level": float(levels[0, -1]), "iref": float(currents[0, -1]), "rth": 2e3, "tau": 2e-10,
+                 "cth": 1e-13}
     range_gate = np.round(np.arange(0, supply + 1e-9, 0.01), 6)
     gates = np.round(np.arange(0, supply + 1e-9, 0.01), 6)
     vouts = np.round(np.arange(0, supply + 1e-9, 0.025), 6)
@@ -37,6 +39,7 @@ def synthetic(sink_limit=9e-6, source_limit=14e-6, switch=700.0, foot=150.0, dra
         "supply": supply, "temperature": 27.0, "core_supply": 2e-5,
         "dac": dac,
         "ea": {"common_modes": levels[0].tolist(), "gate_levels": [0.4, 0.8, 1.2],
+               "input_differential": 1e-13, "input_common": 1e-13,
                "offset": np.zeros((CODES, 3)).tolist(), "gm": np.full((CODES, 3), 80e-6).tolist(),
                "range_gate": range_gate.tolist(),
                "range_sink": np.where(range_gate > 0.05, sink_limit, 0.0).tolist(),
@@ -103,9 +106,23 @@ def test_full_linearity_spread_scales_with_sigma():
 
 # KNOWN TRANSIENTS
 
-def test_reference_settles_as_an_rc_step():
-    assert ldo_model.settle(0.0, 1.0, 1e-6, 1e-6) == pytest.approx(1 - math.exp(-1), rel=1e-12)
-    assert ldo_model.settle(1.0, 0.0, 1e-6, 1e-6) == pytest.approx(math.exp(-1), rel=1e-12)
+def test_reference_node_settles_as_an_rc_step():
+    # code 0 from 0 V through 100 kOhm into 1 pF of its own plus the EA's 0.05 pF to ground
+    # and 0.1 pF to fb, which the divider holds near ground
+    calibration = synthetic(drain_scale=0.0)
+    calibration["dac"]["0"].update(rth=1e5, tau=1e-7)
+    regulator = Regulator(calibration, 2400.0)
+    level = regulator.code_level[0]
+    steps = int(2e-6 / TIME_STEP)
+    enable = np.zeros((steps, 1), dtype=bool)
+    enable[int(0.2e-6 / TIME_STEP):] = True
+    result = regulator.run(enable)
+    park = np.nonzero(result["state"][:, 0] == ldo_model.SD_WAIT)[0]
+    start = park[0]
+    time_constant = 1e5 * (1e-12 + 0.05e-12 + 0.1e-12)
+    ref = result["ref"][:, 0]
+    index = start + int(round(time_constant / TIME_STEP)) - 1
+    assert ref[index] / level == pytest.approx(1 - math.exp(-1), rel=0.03)
 
 
 def test_vout_discharges_through_the_load_with_en_low():
@@ -277,6 +294,28 @@ def test_spice_output_readers_fail_on_bad_input(tmp_path):
     garbled.write_text("0 1\n1 x\n")
     with pytest.raises(SimulationError):
         read_columns(str(garbled), 2)
+
+
+def test_corner_frequency_of_a_first_order_source():
+    frequency = np.logspace(3, 9, 121)
+    magnitude = 1e5 / np.abs(1 + 1j * frequency / 2e6)
+    assert corner_frequency(frequency, magnitude) == pytest.approx(2e6, rel=0.01)
+    with pytest.raises(SimulationError):
+        corner_frequency(frequency, np.full(121, 1e5))
+
+
+def test_step_time_constants_of_exponential_codes():
+    time = np.arange(0, STEP_START_S + CODES * STEP_PERIOD_S, 1e-9)
+    ref = np.zeros_like(time)
+    constants = np.where(np.arange(CODES) % 2, 0.2e-6, 0.05e-6)
+    for code in range(CODES):
+        edge = STEP_START_S + code * STEP_PERIOD_S
+        after = time >= edge
+        ref[after] += 0.0375 * (1 - np.exp(-(time[after] - edge) / constants[code]))
+    found = step_time_constants(time, ref)
+    assert np.allclose(found, constants, rtol=0.03)
+    with pytest.raises(SimulationError):
+        step_time_constants(time, -ref)
 
 
 def test_zero_crossing_and_divider_solution():

@@ -64,43 +64,82 @@ The command bench `model` (`python3 -m model.bench`) calibrates all of this at e
 - the full linearity, DNL over 1,000 draws of every string unit from the kit's res_high_po mismatch coefficient, as mean plus 3 sigma and worst;
 - the output noise from the EA's and the pass block's .noise densities and the divider's thermal noise, through the model's small-signal loop in NM (an estimate, because ngspice has no periodic noise analysis).
 
-Each figure is held by a row of signoff/eldstep_ldo.toml (model_agreement and the model_* rows). The pass device is a table, not a closed form, because the polynomial fits that were tried missed the sweep by several percent (doc/notes/model-pass-device.md). The bench takes about five minutes a corner on one core.
+Each figure is held by a row of signoff/eldstep_ldo.toml (model_agreement and the model_* rows). The pass device is a table, not a closed form, because the polynomial fits that were tried missed the sweep by several percent (doc/notes/model-pass-device.md). One corner of the bench (`signoff sim signoff/eldstep_ldo.toml model --corner tt --at iload=0.005`) took 5 min 4 s on one core.
 
 ## Sequencer checks
 
 - tests/logic/ldo_seq_tb.sv is a self-checking testbench of rtl/ldo_seq.sv in Icarus around its own reference model of the sequence. It runs 200,000 CLK periods from a fixed seed with EN glitches, bias_ok drop-outs, CLK stopped, TEST changes and random strobes, compares every output on every edge and while the clock is stopped, and prints `failures = N`. `make logic` runs it with the reset test.
-- tools/run_flow.py takes the sequencer through the stock ORFS flow on sky130hd (flow/config.mk, flow/constraint.sdc) at 12.8 MHz with the slow and fast Liberty and a 5% derate, then times the routed design with one corner loaded at a time and prints route_violations, setup_slack_ns and hold_slack_ns. `make flow` runs it into build/flow in under three minutes on two cores.
+- tools/run_flow.py takes the sequencer through the stock ORFS flow on sky130hd (flow/config.mk, flow/constraint.sdc) at 12.8 MHz with the slow and fast Liberty and a 5% derate, then times the routed design with one corner loaded at a time and prints route_violations, setup_slack_ns and hold_slack_ns. `make flow` runs it into build/flow, which took 147 s from an empty build/flow on two cores.
 
 ## Results
 
-The whole-circuit benches of signoff/eldstep_ldo.toml simulate the C-only extraction of the DAC and mux, with the bias, the EA and the pass device as schematics. The bias bench holds the bias block alone (schematic), and the logic bench runs the RTL. The figures are from `signoff run signoff/eldstep_ldo.toml` (report in build/signoff/eldstep_ldo/report.json) over the four corners (tt; ss at 1.62 V, 0 C and 85 C with high resistors and capacitors; ff at 1.98 V, 85 C with low ones), and from the two drawn cells' own runs. Each gives the worst value with the bench, corner and load that made it. This is not a sign-off: the verdict today is SIGNOFF OPEN, because the rows and parts in signoff/pending are not done yet.
+The table is written by `make datasheet` (tools/make_datasheet.py) from the folders of the last whole runs of the three configurations, build/signoff/eldstep_ldo, build/signoff/ldo_dac and build/signoff/ldo_mux, so it is regenerated rather than edited. For each row it gives the least, typical (tt) and greatest figure over the corners, loads and samples that the row names, the run nearest the limit and the netlist that run simulated. The whole-circuit benches simulate the C-only extraction of the DAC and mux with the bias, the EA and the pass device as schematics, and the model rows come from the Python model. A row listed in signoff/pending shows as pending and a row with a run missing shows as missing. This is not a sign-off: only SIGNOFF PASS is, and the first line of the table gives each run's verdict.
 
-| Row | Limit | Result | Netlist | Run |
-|---|---|---|---|---|
-| wake_time | 25 us max | 21.5 us | extracted DAC and mux | wake, ss_1v62_0c, 5 mA |
-| handover_overshoot | 20 mV max | under 0.001 mV | extracted DAC and mux | wake, ss_1v62_0c, 5 mA |
-| ramp_dnl (3 sigma, 20 samples) | 0.25 LSB max | 0.045 LSB | extracted DAC and mux | levels, tt, 5 mA |
-| code_error | 12 mV max | 2.49 mV | extracted DAC and mux | testmode, ss_1v62_0c, 5 mA |
-| inrush | 8 mA max | 5.12 mA | extracted DAC and mux | wake, ff_1v98_85c, 5 mA |
-| phase_margin | 45 deg min | 65.2 deg | extracted DAC and mux | loop, ff_1v98_85c, 0.5 mA |
-| quiescent | 120 uA max | 35.1 uA | extracted DAC and mux | wake, tt, 0.5 mA |
-| ramp_typical | 16 good steps | 16 | extracted DAC and mux | wake, tt, both loads |
-| ramp | 16 good steps | 16 | extracted DAC and mux | wake, every corner and load |
-| bias_startup | 2 us max | 0.59 us | schematic | bias, ss_1v62_0c |
-| logic_reset | 0 unknowns | 0 | RTL | logic (Icarus) |
-| reset_state (own row) | 0 wrong outputs | 0 | RTL | logic (Icarus) |
-| ss_phase_margin (own row, codes 0, 1, 3 and 9) | 45 deg min | 54.3 deg | extracted DAC and mux | loop, ff_1v98_85c, 0.5 mA |
-| loop_polarity (own row) | 1 | 1 | extracted DAC and mux | loop, every corner and load |
-| reentry_ramp (own row) | 16 good steps | 16 | extracted DAC and mux | reentry, every corner, 0.5 mA |
-| ramp_tracking (own row) | 0.25 LSB max | 0.105 LSB | extracted DAC and mux | wake, ss_1v62_85c, 5 mA |
-| ramp_tracking_mismatch (own row, 20 samples) | 0.25 LSB max | 0.122 LSB | extracted DAC and mux | wake, ss_1v62_85c, 5 mA, sample 8 |
-| code_error_mismatch (own row, 20 samples) | 12 mV max | 7.32 mV | extracted DAC and mux | testmode, ss_1v62_0c, 5 mA, sample 8 |
-| ea_headroom (own row) | 0 mV min | 16.8 mV | extracted DAC and mux | ea_op, ss_1v62_0c, 5 mA |
-| dac_dnl (DAC alone, 3 sigma, 20 samples) | 0.25 LSB max | 0.048 LSB | extracted DAC | signoff/ldo_dac.toml dnl, ss_1v62_85c |
-| handover_step (mux alone) | 10 mV max at ref_ea | 6.40 mV | extracted mux | signoff/ldo_mux.toml handover, ff_1v98_85c |
-| load_undershoot (stretch) | 300 mV max | 160 mV | extracted DAC and mux | load_step, ss_1v62_85c |
-| output_noise (stretch, .noise estimate) | 150 uV max | 80 uV | extracted DAC and mux | noise, ff_1v98_85c, 5 mA |
-| model_agreement, logic_bench, flow rows | | not built | | see signoff/pending |
+<!-- begin results, generated by tools/make_datasheet.py -->
+Generated by `make datasheet` from /tmp/sheet/data/eldstep_ldo (signoff sim runs, no whole-run verdict), build/signoff/ldo_dac (signoff run, SIGNOFF PASS), build/signoff/ldo_mux (signoff run, SIGNOFF PASS).
+
+| Row | Limit | Min | Typ | Max | Unit | Worst at | Netlist |
+|---|---|---|---|---|---|---|---|
+| **Specification rows** | | | | | | | |
+| wake_time (0.5, 5 mA) | max 25 | 20.6 | 21.0 | 21.5 | us | wake, ss_1v62_0c, 5 mA | extracted ldo_dac and ldo_mux |
+| handover_overshoot (0.5, 5 mA) | max 20 | 0 | < 0.001 | < 0.001 | mV | wake, ss_1v62_0c, 5 mA | extracted ldo_dac and ldo_mux |
+| ramp_dnl (5 mA; 3sigma of 20 samples) | max 0.25 |  | 0.0446 |  | LSB | levels, tt, 5 mA | extracted ldo_dac and ldo_mux |
+| code_error (0.5, 5 mA) | max 12 | 1.71 | 2.10 | 2.49 | mV | testmode, ss_1v62_0c, 5 mA | extracted ldo_dac and ldo_mux |
+| inrush (5 mA) | max 8 | 5.03 | 5.07 | 5.12 | mA | wake, ff_1v98_85c, 5 mA | extracted ldo_dac and ldo_mux |
+| phase_margin (0.5, 1.6, 5 mA) | min 45 | 65.2 | 75.1 | 99.7 | deg | loop, ff_1v98_85c, 0.5 mA | extracted ldo_dac and ldo_mux |
+| quiescent (0.5 mA; tt) | max 120 |  | 35.1 |  | uA | wake, tt, 0.5 mA | extracted ldo_dac and ldo_mux |
+| ramp_typical (0.5, 5 mA; tt) | = 16 | 16 | 16 | 16 |  | wake, both runs | extracted ldo_dac and ldo_mux |
+| ramp (0.5, 5 mA) | = 16 | 16 | 16 | 16 |  | wake, all 8 runs | extracted ldo_dac and ldo_mux |
+| bias_startup | max 2 | 0.359 | 0.448 | 0.588 | us | bias, ss_1v62_0c | schematic |
+| logic_bench (tt) | max 0 |  | 0 |  |  | logic, tt | RTL |
+| logic_reset (tt) | max 0 |  | 0 |  |  | logic, tt | RTL |
+| flow_violations (tt) | max 0 |  | missing |  |  | 0 of 1 runs found |  |
+| flow_setup_slack (tt) | min 0 |  | missing |  | ns | 0 of 1 runs found |  |
+| flow_hold_slack (tt) | min 0 |  | missing |  | ns | 0 of 1 runs found |  |
+| **Stretch rows** | | | | | | | |
+| load_undershoot | max 300 | 134 | 141 | 160 | mV | load_step, ss_1v62_85c | extracted ldo_dac and ldo_mux |
+| output_noise (5 mA) | max 150 | 74.3 | 76.2 | 79.8 | uV | noise, ff_1v98_85c, 5 mA | extracted ldo_dac and ldo_mux |
+| **Project rows** | | | | | | | |
+| ss_phase_margin (0.5 mA) | min 45 | 54.3 | 63.2 | 68.4 | deg | loop, ff_1v98_85c, 0.5 mA | extracted ldo_dac and ldo_mux |
+| loop_polarity (0.5, 1.6, 5 mA) | min 1 | 1 | 1 | 1 |  | loop, all 12 runs | extracted ldo_dac and ldo_mux |
+| reentry_ramp (0.5 mA) | = 16 | 16 | 16 | 16 |  | reentry, all 4 runs | extracted ldo_dac and ldo_mux |
+| reset_state (tt) | max 0 |  | 0 |  |  | logic, tt | RTL |
+| ea_headroom | min 0 | 16.8 | 19.6 | 25.1 | mV | ea_op, ss_1v62_0c | extracted ldo_dac and ldo_mux |
+| ramp_tracking (0.5, 5 mA) | max 0.25 | 0.0358 | 0.0575 | 0.105 | LSB | wake, ss_1v62_85c, 5 mA | extracted ldo_dac and ldo_mux |
+| ramp_tracking_mismatch (5 mA; ss_1v62_85c; 20 samples) | max 0.25 |  | missing |  | LSB | 0 of 20 runs found |  |
+| code_error_mismatch (5 mA; tt, ss_1v62_0c; 20 samples) | max 12 |  | missing |  | mV | 0 of 40 runs found |  |
+| **Model** | | | | | | | |
+| model_wake_time (5 mA) | max 25 |  | missing |  | us | 0 of 4 runs found |  |
+| model_unsettled (5 mA) | max 0 |  | missing |  |  | 0 of 4 runs found |  |
+| model_overshoot (5 mA) | max 20 |  | missing |  | mV | 0 of 4 runs found |  |
+| model_inrush (5 mA) | max 8 |  | missing |  | mA | 0 of 4 runs found |  |
+| model_missed_steps (5 mA) | max 0 |  | missing |  |  | 0 of 4 runs found |  |
+| model_ramp_dnl (5 mA) | max 0.25 |  | missing |  | LSB | 0 of 4 runs found |  |
+| model_cycles (5 mA) | min 1000 |  | missing |  |  | 0 of 4 runs found |  |
+| model_full_dnl (5 mA) | max 0.25 |  | missing |  | LSB | 0 of 4 runs found |  |
+| model_reentry (5 mA) | max 75 |  | missing |  | mV | 0 of 4 runs found |  |
+| model_noise (5 mA) | max 150 |  | missing |  | uV | 0 of 4 runs found |  |
+| model_agreement (5 mA) | max 3 |  | missing |  | mV | 0 of 4 runs found |  |
+| **Datasheet characteristics** | | | | | | | |
+| load_regulation | max 0.15 | 0.0268 | 0.0268 | 0.0748 | mV/mA | load_reg, ff_1v98_85c | extracted ldo_dac and ldo_mux |
+| line_regulation (5 mA) | -0.35 to 0.35 | -0.0593 | -0.0593 | 0.164 | mV/V | line_reg, ff_1v98_85c, 5 mA | extracted ldo_dac and ldo_mux |
+| psrr_10k (5 mA) | min 28 | 31.5 | 33.9 | 36.8 | dB | psrr, ss_1v62_0c, 5 mA | extracted ldo_dac and ldo_mux |
+| psrr_100k (5 mA) | min 9 | 12.5 | 14.5 | 17.2 | dB | psrr, ss_1v62_0c, 5 mA | extracted ldo_dac and ldo_mux |
+| psrr_1m (5 mA) | min 0 | 1.76 | 2.59 | 3.87 | dB | psrr, ss_1v62_0c, 5 mA | extracted ldo_dac and ldo_mux |
+| dropout (5 mA) | max 75 | 26.0 | 39.0 | 50.0 | mV | dropout, ss_1v62_0c, 5 mA | extracted ldo_dac and ldo_mux |
+| en_low_current (5 mA) | max 1.5 | < 0.001 | 0.00362 | 0.736 | uA | shutdown, ff_1v98_85c, 5 mA | extracted ldo_dac and ldo_mux |
+| vref_load (5 mA) | max 6 | 4.33 | 5.01 | 5.60 | uA | vref_load, ff_1v98_85c, 5 mA | extracted ldo_dac and ldo_mux |
+| clock_stop_current (5 mA) | max 1100 | 248 | 356 | 563 | uA | clock_stop, ff_1v98_85c, 5 mA | extracted ldo_dac and ldo_mux |
+| **Drawn cells alone** | | | | | | | |
+| dac_dnl (3sigma of 20 samples) | max 0.25 | 0.0483 | 0.0483 | 0.0485 | LSB | dnl, ss_1v62_85c | extracted ldo_dac |
+| handover_step | max 10 | 3.06 | 4.93 | 6.40 | mV | handover, ff_1v98_85c | extracted ldo_mux |
+
+Parts not built yet, from signoff/pending:
+
+- datasheet: the datasheet with its curves is not written yet
+<!-- end results -->
+
+The datasheet, with the pins, the conditions of use and the main curves, is doc/datasheet.md.
 
 CLK must run while EN is high. With CLK stopped during the park, the pass device feeds the VOUT clamp until it runs again.
 
