@@ -41,7 +41,7 @@ if vout_op < 1.1 or vout_op > 1.3
   quit 1
 end
 
-ac dec 10 10 10meg
+ac dec 200 10 10meg
 let rejection_db = db(v(vin) / v(vout))
 
 * MEASURES

@@ -13,7 +13,7 @@ EA_SWEEP_V = 0.01
 EA_SWEEP_STEP_V = 0.0005
 EA_STEER_V = 0.3
 PASS_GATE_STEP_V = 0.01
-PASS_VOUT_STEP_V = 0.025
+PASS_VOUT_STEP_V = 0.05
 CAPACITANCE_GATES = (0.3, 0.6, 0.8, 1.0, 1.2, 1.4)
 NOISE_POINTS = "dec 10 10 1meg"
 
@@ -151,7 +151,7 @@ def dac_step_deck(supply):
               ".control",
               "set wr_singlescale",
               "option numdgt=8",
-              f"tran 1n {STEP_START_S + CODES * STEP_PERIOD_S:.9g}",
+              f"tran 2n {STEP_START_S + CODES * STEP_PERIOD_S:.9g}",
               "wrdata steps.dat v(ref_ea)",
               ".endc"]
     return "\n".join(lines)

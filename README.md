@@ -71,6 +71,17 @@ Each figure is held by a row of signoff/eldstep_ldo.toml (model_agreement and th
 - tests/logic/ldo_seq_tb.sv is a self-checking testbench of rtl/ldo_seq.sv in Icarus around its own reference model of the sequence. It runs 200,000 CLK periods from a fixed seed with EN glitches, bias_ok drop-outs, CLK stopped, TEST changes and random strobes, compares every output on every edge and while the clock is stopped, and prints `failures = N`. `make logic` runs it with the reset test.
 - tools/run_flow.py takes the sequencer through the stock ORFS flow on sky130hd (flow/config.mk, flow/constraint.sdc) at 12.8 MHz with the slow and fast Liberty and a 5% derate, then times the routed design with one corner loaded at a time and prints route_violations, setup_slack_ns and hold_slack_ns. `make flow` runs it into build/flow, which took 147 s from an empty build/flow on two cores.
 
+## Planted faults
+
+Each fault is a patch in tests/cases/faults/ that `signoff run` applies to a copy of the project. The row that it names must fail in the copy while it passes here.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| fault_circuit | the bleeder switch takes its gate from park instead of bleed (spice/ldo_pass.spice) | ss_phase_margin |
+| fault_circuit_model | the upper leg of the feedback divider is one unit short (spice/ldo_pass.spice), which the model's calibration carries into VOUT | model_wake_time |
+| fault_logic | T1 is formed from G1 and G2 without G3 (rtl/ldo_seq.sv) | logic_bench |
+| fault_layout | every DAC switch clamped to 4 um in the layout script, so the 8 um foot switch is drawn at half its width (layout/ldo_dac.py) | LVS in signoff/ldo_dac.toml |
+
 ## Results
 
 The table is written by `make datasheet` (tools/make_datasheet.py) from the folders of the last whole runs of the three configurations, build/signoff/eldstep_ldo, build/signoff/ldo_dac and build/signoff/ldo_mux, so it is regenerated rather than edited. For each row it gives the least, typical (tt) and greatest figure over the corners, loads and samples that the row names, the run nearest the limit and the netlist that run simulated. The whole-circuit benches simulate the C-only extraction of the DAC and mux with the bias, the EA and the pass device as schematics, and the model rows come from the Python model. A row listed in signoff/pending shows as pending and a row with a run missing shows as missing. This is not a sign-off: only SIGNOFF PASS is, and the first line of the table gives each run's verdict.
@@ -165,6 +176,8 @@ Run the main job, the wake at typical (it prints the wake figures and draws VOUT
 ```
 make wake
 ```
+
+Other targets: `make logic` (the sequencer's testbench and reset test), `make flow` (the sequencer through ORFS), `make crossings` (outside CI, results in doc/crossings.md) and `make datasheet` (the generated tables and plots, from the last whole runs).
 
 Run the tests (unit tests of the measurement scripts, then the layouts, then `signoff run` whole on each configuration in signoff/, then the pending list). JOBS sets the cores that signoff uses:
 
