@@ -51,8 +51,8 @@ The DAC and the mux are drawn by layout/ldo_dac.py and layout/ldo_mux.py (klayou
 
 model/ is a Python model of the ramp, written as the node equations of the loop (model/ldo_model.py). It holds:
 
-- the DAC as its resistor network solved node by node, with the unit, segment-switch and foot resistances fitted to the DAC and mux block's 16 levels and VREF current, and each code's source resistance and capacitance at ref_ea taken from the same run;
-- the EA as a transconductor whose offset and gm come from transfer sweeps at every code's common mode and three output levels, with its sink and source limits falling to zero at the ends of the output range;
+- the DAC as its resistor network solved node by node, with the unit, segment-switch and foot resistances fitted to the DAC and mux block's 16 levels and VREF current, each code's source resistance at ref_ea from the same run, and its time constant from a transient of the DAC and mux stepped through the codes (doc/notes/model-ref-settling.md);
+- the EA as a transconductor whose offset and gm come from transfer sweeps at every code's common mode and three output levels (the offset's change with the output level is its finite gain), with its sink and source limits falling to zero at the ends of the output range, and its input pair's differential and common-mode capacitances coupling ref_ea and fb;
 - the pass device as its measured drain current over gate and VOUT, interpolated in log current, and the Miller capacitor, the feed-forward capacitor, the divider, the bleeder, the VOUT clamp, the park source and the gate pull-up, each from the pass block's own sweeps;
 - VOUT with the 1 nF decap and the resistive load, the sequencer's SD held, SD waiting, SS and NM on the CLK edges of ldo_seq, and the bias start from the bias bench.
 
