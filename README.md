@@ -186,4 +186,4 @@ CI runs `.ci/run`, which installs the packages, builds the sequencer library and
 | Cores | Command | Wall time |
 |---|---|---|
 | 8 | `bash .ci/run` (JOBS unset) | 1417 s |
-| 2 | `make test JOBS=2` | not measured yet |
+| 2 | `make test JOBS=2` under `taskset -c 0,1`, after `make cosim` | 4306 s |
