@@ -181,7 +181,7 @@ Run the tests (unit tests of the measurement scripts, then the layouts, then `si
 make test JOBS=2
 ```
 
-CI runs `.ci/run`, which installs the packages, builds the sequencer library and the layouts from source and calls `make test`. It fails on SIGNOFF FAIL or ERROR. Its wall time is in the table below, each from a run of .ci/run on a clean clone with an empty HOME.
+CI runs `.ci/run`, which installs the packages, builds the sequencer library and the layouts from source and calls `make test`. It fails on SIGNOFF FAIL or ERROR. Its wall times are in the table below, each from a clean clone with an empty HOME: the whole of .ci/run on 8 cores, and `make test` alone held to 2 cores.
 
 | Cores | Command | Wall time |
 |---|---|---|
