@@ -354,3 +354,15 @@ def test_clock_stop_table_fails_on_a_missing_figure(tmp_path):
                           if corner == "ff_hot" else CLOCK_LOG)
     with pytest.raises(datasheet.DatasheetError, match="no ss_iq_ua"):
         datasheet.clock_stop_block(source)
+
+
+def test_readme_summary_names_runs_and_open_items_but_no_figures(monkeypatch):
+    monkeypatch.setattr(datasheet, "run_description", lambda source: f"{source['name']} (signoff run, SIGNOFF OPEN)")
+    pending = [("eldstep_ldo:spec:wake_time", "two corners still miss"), ("model", "not built yet")]
+    lines = datasheet.summary_block([{"name": "build/signoff/eldstep_ldo"}], pending)
+    text = "\n".join(lines)
+    assert "build/signoff/eldstep_ldo (signoff run, SIGNOFF OPEN)" in text
+    assert "eldstep_ldo:spec:wake_time" in text
+    assert "- model: not built yet" in text
+    assert "|" not in text
+    assert datasheet.summary_block([{"name": "build/signoff/eldstep_ldo"}], []) == lines[:3]

@@ -8,4 +8,4 @@ The cycles now run as 100 chains of 10 at each load, all 200 lanes in one integr
 signoff sim signoff/eldstep_ldo.toml model --corner tt --at iload=0.005
 ```
 
-which took 5 min 4 s on one core.
+which took 5 min 4 s on one core with the first calibration sweeps, and 3 min 57 s once the EA, pass-device and DAC-step sweeps were made coarser where the model does not need the points.
