@@ -128,5 +128,5 @@ CI runs `.ci/run`, which installs the packages, builds the sequencer library and
 
 | Cores | Command | Wall time |
 |---|---|---|
-| 8 | `bash .ci/run` (JOBS unset) | 1417 s |
-| 2 | `make test JOBS=2` under `taskset -c 0,1`, after `make cosim` | 4306 s |
+| 8 | `bash .ci/run` (JOBS unset) | 1462 s |
+| 2 | `make test JOBS=2` under `taskset -c 0,1`, after `make cosim`, at commit 9287aa8 | 4306 s |
