@@ -34,15 +34,17 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 LAYOUT_CELLS := ldo_dac ldo_mux
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.py layout/devices.py
+# ldo_dac.py places the devices that it reads from the schematic.
+$(BUILD)/layout/%.gds: layout/%.py layout/devices.py spice/%.spice
 	mkdir -p $(BUILD)/layout
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
 layout: $(LAYOUT_GDS)
 
+# The plots need matplotlib beside klayout, which the pip klayout package gives.
 layout-plots: $(LAYOUT_GDS)
 	for cell in $(LAYOUT_CELLS); do \
-		$(LAYOUT_PYTHON) tools/plot_layout.py $(BUILD)/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+		$(PYTHON) tools/plot_layout.py $(BUILD)/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
 	done
 
 # DATASHEET, OUTSIDE CI
@@ -52,13 +54,18 @@ datasheet: layout-plots
 	$(PYTHON) tools/make_datasheet.py
 
 # CROSSINGS, OUTSIDE CI
-# Each block's shortest bench, the wake at both loads and the loop at 0.5 mA, at the
-# crossings of the specification's ranges; results go to doc/crossings.md.
-crossings: $(COSIM)
-	$(PYTHON) tools/run_crossings.py doc/crossings.md
+# The report is written even when signoff fails, so that misses are recorded, and the
+# target still fails afterwards.
+CROSSINGS_RUN := $(BUILD)/signoff/crossings
+
+crossings: $(COSIM) $(LAYOUT_GDS)
+	status=0; \
+	signoff run -j 2 benches/crossings/crossings.toml || status=$$?; \
+	$(PYTHON) tools/crossings_report.py $(CROSSINGS_RUN) doc/crossings.md || exit 1; \
+	exit $$status
 
 # MAIN JOB: THE WAKE AT TYPICAL
-wake: $(COSIM)
+wake: $(COSIM) $(LAYOUT_GDS)
 	signoff sim signoff/eldstep_ldo.toml wake --corner tt --at iload=0.005 --samples 0
 	$(PYTHON) tools/plot_wake.py $(BUILD)/signoff/eldstep_ldo.sim.wake/spec/wake/tt_iload_0.005/wake.dat \
 		$(BUILD)/wake_tt_5ma.png

@@ -39,9 +39,20 @@ xdut vin 0 vout vref en seg1 seg0 tap1 tap0 hold ref_sel park bleed bias_ok elds
 .control
 save v(vout) v(ramp)
 tran 5n 30u
+
+* MEASURES
+let vout_before = 1e30
+let vout_min = 1e30
+let vout_after = 1e30
 meas tran vout_before avg v(vout) from=19u to=20u
 meas tran vout_min min v(vout) from=20u to=30u
 meas tran vout_after avg v(vout) from=29u to=30u
+if vout_before > 1e29 or vout_min > 1e29 or vout_after > 1e29
+  echo "error: a measure failed"
+  quit 1
+end
+
+* FIGURES
 let undershoot_mv = 1000 * (vout_before - vout_min)
 let load_regulation_mv = 1000 * (vout_before - vout_after)
 echo "undershoot_mv = $&undershoot_mv"

@@ -1,4 +1,5 @@
 eldstep_ldo loop gain by Tian's injection at the feedback input
+.include ../spice/eldstep_ldo.spice
 .csparam supply={vdd}
 
 * SUPPLY, REFERENCE AND ISLAND
@@ -31,18 +32,7 @@ vbleed bleed_source 0 0
 rbleed bleed_source bleed 1k
 
 * REGULATOR, WITH THE FEEDBACK NET BROKEN FOR THE PROBE
-* Same blocks and wire loads as spice/eldstep_ldo.spice; the feedback wire load sits on the EA side.
-xbias vin 0 en ib_ea ib_pass bias_ok ldo_bias
-xdac vin 0 vref seg1 seg0 tap1 tap0 hold dac_out ldo_dac
-xmux vin 0 vref dac_out hold ref_sel ref_ea ldo_mux
-xea vin 0 ref_ea fb_ea gate ib_ea ldo_ea
-xpass vin 0 vout gate fb_divider ib_pass hold park bleed ldo_pass
-cw_dac dac_out 0 15f
-cw_ref ref_ea 0 30f
-cw_fb fb_ea 0 30f
-cw_ib_ea ib_ea 0 30f
-cw_ib_pass ib_pass 0 45f
-cw_vref vref 0 45f
+xdut vin 0 vout vref en seg1 seg0 tap1 tap0 hold ref_sel park bleed bias_ok fb_ea fb_divider eldstep_ldo_loop
 
 * TIAN PROBE
 vinject fb_ea fb_divider dc 0 ac 1

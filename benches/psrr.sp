@@ -1,5 +1,6 @@
 eldstep_ldo supply rejection in NM
 .include ../spice/eldstep_ldo.spice
+.include logic_buffer.spice
 
 * SUPPLY, REFERENCE AND ISLAND
 vsupply vin_source 0 dc {vdd} ac 1
@@ -11,16 +12,24 @@ rload vout 0 {1.2/iload}
 cload vout 0 1n
 
 * NM, STATIC CONTROLS
-* The high controls hang on the supply source, so they carry the ripple as the sequencer's outputs do.
-ren vin_source en 1k
-rseg1 vin_source seg1 1k
-rseg0 seg0 0 1k
-rtap1 vin_source tap1 1k
-rtap0 tap0 0 1k
-rhold hold 0 1k
-rref_sel vin_source ref_sel 1k
-rpark park 0 1k
-rbleed bleed 0 1k
+ren vin en_in 1k
+xen vin 0 en_in en logic_buffer
+rseg1 vin seg1_in 1k
+xseg1 vin 0 seg1_in seg1 logic_buffer
+rseg0 seg0_in 0 1k
+xseg0 vin 0 seg0_in seg0 logic_buffer
+rtap1 vin tap1_in 1k
+xtap1 vin 0 tap1_in tap1 logic_buffer
+rtap0 tap0_in 0 1k
+xtap0 vin 0 tap0_in tap0 logic_buffer
+rhold hold_in 0 1k
+xhold vin 0 hold_in hold logic_buffer
+rref_sel vin ref_sel_in 1k
+xref_sel vin 0 ref_sel_in ref_sel logic_buffer
+rpark park_in 0 1k
+xpark vin 0 park_in park logic_buffer
+rbleed bleed_in 0 1k
+xbleed vin 0 bleed_in bleed logic_buffer
 
 xdut vin 0 vout vref en seg1 seg0 tap1 tap0 hold ref_sel park bleed bias_ok eldstep_ldo
 
@@ -48,10 +57,12 @@ let rejection_db = db(v(vin) / v(vout))
 let psrr_10k_db = 1e30
 let psrr_100k_db = 1e30
 let psrr_1m_db = 1e30
+let psrr_min_db = 1e30
 meas ac psrr_10k_db find rejection_db at=10k
 meas ac psrr_100k_db find rejection_db at=100k
 meas ac psrr_1m_db find rejection_db at=1meg
-if psrr_10k_db > 1e29 or psrr_100k_db > 1e29 or psrr_1m_db > 1e29
+meas ac psrr_min_db min rejection_db from=1meg to=10meg
+if psrr_10k_db > 1e29 or psrr_100k_db > 1e29 or psrr_1m_db > 1e29 or psrr_min_db > 1e29
   echo "error: a measure failed"
   quit 1
 end

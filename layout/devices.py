@@ -100,18 +100,6 @@ def via_stack(cell, box, bottom="li1", top="met2"):
     return box
 
 
-def via_box(x, y, bottom="li1", top="met2"):
-    """Smallest box around (x, y) that takes one cut of every level and the metal areas."""
-    levels = STACK[STACK.index(bottom):STACK.index(top) + 1]
-    side = max(size + 2 * enclosure
-               for (lower, upper), (cut, size, space, enclosure) in CUTS.items()
-               if lower in levels and upper in levels)
-    area = max(MIN_AREA[name] for name in levels)
-    width = snap(side)
-    height = max(width, math.ceil(area / width / GRID) * GRID)
-    return db.DBox(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
 def contact_column(cell, box):
     """Licons down a diffusion column, li1 over them, then mcons and met1. Returns the met1 box."""
     cut_array(cell, "licon", box, LICON, LICON_SPACE, LICON_ENCLOSURE)

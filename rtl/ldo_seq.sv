@@ -1,4 +1,4 @@
-// Soft-start sequencer of eldstep_ldo: SD wait, 16-code Gray ramp, handover to the reference.
+// Soft-start sequencer of eldstep_ldo.
 `timescale 1ns / 1ps
 module ldo_seq (
     input  logic       clk,
@@ -6,18 +6,18 @@ module ldo_seq (
     input  logic       bias_ok,
     input  logic       test,
     input  logic       strobe,
-    output logic [1:0] seg,      // G3, G2: Y-end segment
-    output logic [1:0] tap,      // T1 = G1 ^ G3 ^ G2, T0 = G0
-    output logic       hold,     // EA reference held at VSS (SD held)
-    output logic       ref_sel,  // EA reference taken from VREF
-    output logic       park,     // pass gate parked near the code-0 current, VOUT clamped
-    output logic       bleed,    // VOUT bleeder on (codes 0 to 7)
+    output logic [1:0] seg,      // G3, G2
+    output logic [1:0] tap,      // T1, T0
+    output logic       hold,     // EA reference held low
+    output logic       ref_sel,  // EA reference from VREF
+    output logic       park,     // pass gate parked
+    output logic       bleed,    // VOUT bleeder on
     output logic       ready
 );
 
     // RESET RELEASE
-    // EN and bias_ok clear every flop at once, with or without a clock, and the
-    // release is passed through two flops so that no flop leaves reset mid-edge.
+    // EN or bias_ok low clears every flop at once, with or without a clock. The release
+    // passes two flops, so that no flop leaves reset mid-edge.
     logic arm_n;
     logic [1:0] release_sync;
     logic rst_n;
@@ -64,11 +64,12 @@ module ldo_seq (
     logic last_code;
     logic [3:0] gray_next;
 
-    // The strobe replaces the divider tick for the codes only; the SD wait is
-    // always counted on CLK so that the park has the same time in test mode.
+    // The strobe replaces the tick for the codes only. The SD wait is always counted on
+    // CLK, so that the park lasts as long in test mode.
     assign step = test_sync[1] ? strobe_edge : tick;
     assign last_code = (gray == 4'b1000);
 
+    // GRAY COUNT
     logic [3:0] count;
     logic [3:0] count_next;
 
@@ -77,6 +78,7 @@ module ldo_seq (
     assign count_next = count + 4'd1;
     assign gray_next = count_next ^ (count_next >> 1);
 
+    // SEQUENCE
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state   <= SD;
@@ -91,8 +93,7 @@ module ldo_seq (
         end else begin
             case (state)
                 SD: begin
-                    // The EA sees code 0 while the gate is parked, so it already pulls the
-                    // right way when the park lets go.
+                    // EA on code 0 while parked
                     hold <= 1'b0;
                     park <= 1'b1;
                     if (tick) begin
@@ -110,8 +111,7 @@ module ldo_seq (
                         gray <= gray_next;
                         seg  <= gray_next[3:2];
                         tap  <= {gray_next[1] ^ gray_next[3] ^ gray_next[2], gray_next[0]};
-                        // The bleeder is needed only on the low codes. It is dropped at code 8,
-                        // mid-ramp, because dropping it at the handover lifts VOUT by 20 mV or more.
+                        // bleeder off from code 8
                         if (gray_next == 4'b1100) bleed <= 1'b0;
                     end
                 end

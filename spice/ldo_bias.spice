@@ -56,8 +56,19 @@ xrsense14 sense_r13 sense_r14 VSS sky130_fd_pr__res_high_po w=0.35 l=17.1
 xrsense15 sense_r14 sense_r15 VSS sky130_fd_pr__res_high_po w=0.35 l=17.1
 xrsense16 sense_r15 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=17.1
 
+* EA READY
+* Inside the EA, half of ib_ea pulls the tail's gate down across 300 um2 or more of PMOS gate,
+* so the tail settles about 0.6 us after the ib_ea line at ss_1v62_0c. This replica slews the
+* same way but more slowly, and bias_ok waits for it.
+xready_bias replica_gate ib_ea VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate on the ib_ea line, so it copies the current that reached the EA's mirrors, an eighth of ib_ea
+xready_diode replica_gate replica_gate VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as the EA's tail reference diode
+xready_cap VIN replica_gate VIN VIN sky130_fd_pr__pfet_01v8 w=100 l=2 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ PMOS gate like the EA's tail, over twice its area per unit of current, for margin at ff_1v98_85c
+xready_copy ready replica_gate VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stands for the tail
+xready_sink ready ib_ea VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xready_bias, so ready trips at half of the copy's final current
+xready_off ready en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds ready low while EN is low
+
 * LOGIC
-* L = 1 on the level inputs keeps leakage low while level sits 0.1 V under VIN
+* L = 1 on the level and ready inputs keeps leakage low while they sit near VIN
 xkick_p1 kick_stack en_b VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xkick_p2 kick level kick_stack VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkick_n1 kick level VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -65,7 +76,9 @@ xkick_n2 kick en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 a
 xok_p1 ok_b level VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xok_p2 ok_b EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xok_n1 ok_b level ok_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xok_n2 ok_stack EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xok_p3 ok_b ready VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xok_n3 ok_stack ready ok_stack2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xok_n2 ok_stack2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * weak pull-up holds bias_ok low while VIN is under the thresholds
 xok_inv_p bias_ok ok_b VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xok_inv_n bias_ok ok_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26

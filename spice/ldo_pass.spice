@@ -14,11 +14,29 @@ xpass7 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=
 xpass8 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
 cw_gate gate VSS 60f $ gate route across the array, about 400 um of metal 2
 
-* MILLER CAPACITOR
-xcc1 gate VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 12 pF in four 3 pF plates sets the NM crossover with gm1, bottom plate on VOUT
-xcc2 gate VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
-xcc3 gate VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
-xcc4 gate VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+* COMPENSATION CAPACITOR
+xcc1 comp VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 12 pF in four 3 pF plates sets the crossover with gm1, bottom plate on VOUT
+xcc2 comp VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+xcc3 comp VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+xcc4 comp VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+
+* CURRENT BUFFER
+xbuf_cg gate vbuf comp VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3 $ weak inversion at 20 uA for gm of four gm1
+xbuf_sink comp ib VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=3 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ 20 uA
+xbuf_src bufs rep_top VIN VIN sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ returns the buffer current to the gate
+xbuf_cas gate vbc bufs VIN sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ weak inversion keeps the gate's top near VIN - 0.3 V
+
+* BUFFER REPLICA
+xrep_cg rep_top vbuf rep_x VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ half of xbuf_cg
+xrep_sink rep_x ib VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=3 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ half of xbuf_sink
+xrep_cas rep_top vbc rep_mid VIN sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ half of xbuf_cas
+xrep_pd rep_mid rep_top VIN VIN sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ half of xbuf_src
+
+* BUFFER BIAS
+xbuf_bcn vbc ib VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=3 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 2.5 uA
+xbuf_bcd vbc vbc VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, so xbuf_src keeps 0.25 V
+xbuf_vbp vbuf vbc VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies xbuf_bcd, so the buffer bias cannot rest at zero current
+xbuf_vbd vbuf vbuf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion puts comp near 0.25 V
 
 * FEED-FORWARD CAPACITOR
 xcff VOUT fb sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pF across the upper leg adds phase lead in SS, where the Y taps feed the EA

@@ -1,4 +1,6 @@
+import csv
 import importlib.util
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,113 +14,32 @@ spec = importlib.util.spec_from_file_location("make_datasheet", SCRIPT)
 datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
 
+CASES = ROOT / "tests" / "cases" / "datasheet"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-
-LIMITS = """
-kind = "models"
-
-# CORNERS
-[[corner]]
-name = "tt"
-vdd = 1.8
-
-[[corner]]
-name = "ss_cold"
-vdd = 1.62
-
-[[corner]]
-name = "ff_hot"
-vdd = 1.98
-
-# BINDING ROWS
-[[spec]]
-name = "wake_time"
-figure = "wake.t_reg_us"
-max = 25
-unit = "us"
-at = {iload = [0.0005, 0.005]}
-
-[[spec]]
-name = "phase_margin"
-figure = "wake.pm_deg"
-min = 45
-unit = "deg"
-
-[[spec]]
-name = "ramp_dnl"
-figure = "wake.dnl_lsb"
-max = 0.25
-unit = "LSB"
-samples = 20
-statistic = "3sigma"
-corners = ["tt", "ss_cold", "ff_hot"]
-
-[[spec]]
-name = "code_error_mismatch"
-figure = "wake.code_error_mv"
-max = 12
-unit = "mV"
-samples = 2
-"""
-
-CONFIG = """
-include = "signoff/demo.limits.toml"
-
-[[bench]]
-name = "wake"
-deck = "benches/wake.sp"
-
-[[bench]]
-name = "model"
-command = "python3 -m model.bench"
-
-# PROJECT ROWS
-[[spec]]
-name = "model_wake_time"
-figure = "model.wake_us"
-max = 25
-unit = "us"
-
-# DATASHEET CHARACTERISTICS
-[[spec]]
-name = "line_regulation"
-figure = "wake.line_mv_per_v"
-min = -0.35
-max = 0.35
-unit = "mV/V"
-"""
 
 CELLS = ("* The cells of bench wake\n* ldo_dac, extracted by Magic\n.subckt ldo_dac a\n.ends\n"
          "* ldo_ea\n.subckt ldo_ea a\n.ends\n")
 
-FULL_VALUES = [
-    ("wake_time", "tt iload=0.0005", 21.0), ("wake_time", "tt iload=0.005", 21.2),
-    ("wake_time", "ss_cold iload=0.0005", 21.4), ("wake_time", "ss_cold iload=0.005", 21.5),
-    ("wake_time", "ff_hot iload=0.0005", 20.6), ("wake_time", "ff_hot iload=0.005", 20.8),
-    ("phase_margin", "tt", 75.0), ("phase_margin", "ss_cold", 82.0), ("phase_margin", "ff_hot", 65.0),
-    ("ramp_dnl", "tt, 3sigma of 20 samples", 0.037), ("ramp_dnl", "tt, 3sigma of 20 samples", 0.048),
-    ("ramp_dnl", "ss_cold, 3sigma of 20 samples", 0.030), ("ramp_dnl", "ss_cold, 3sigma of 20 samples", 0.052),
-    ("ramp_dnl", "ff_hot, 3sigma of 20 samples", 0.031), ("ramp_dnl", "ff_hot, 3sigma of 20 samples", 0.040),
-    ("model_wake_time", "tt", 21.1), ("model_wake_time", "ss_cold", 21.3), ("model_wake_time", "ff_hot", 20.9),
-    ("line_regulation", "tt", 0.1), ("line_regulation", "ss_cold", -0.2), ("line_regulation", "ff_hot", 0.15),
-    ("code_error_mismatch", "tt sample 1", 7.3), ("code_error_mismatch", "tt sample 2", 4.1),
-]
+with open(CASES / "values.csv", newline="") as handle:
+    FULL_VALUES = [tuple(fields) for fields in csv.reader(handle)][1:]
 
 
 def write_values(path, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["row,where,value,unit,netlist"]
-    lines += [f'{row},"{where}",{value},us,schematic' for row, where, value in rows]
-    path.write_text("\n".join(lines) + "\n")
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(datasheet.VALUES_HEADER)
+        writer.writerows(rows)
 
 
 def make_project(tmp_path, rows=FULL_VALUES, pending=""):
     (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "demo.limits.toml").write_text(LIMITS)
-    (tmp_path / "signoff" / "demo.toml").write_text(CONFIG)
+    for name in ("demo.limits.toml", "demo.toml"):
+        shutil.copy(CASES / name, tmp_path / "signoff" / name)
     (tmp_path / "signoff" / "pending").write_text(pending)
     run = tmp_path / "build" / "signoff" / "demo"
     write_values(run / "spec" / "values.csv", rows)
+    shutil.copy(CASES / "report.json", run / "report.json")
     for corner in CORNERS:
         for name in (corner, f"{corner}_iload_0.0005", f"{corner}_iload_0.005", f"{corner}_sample_1",
                      f"{corner}_sample_2"):
@@ -182,18 +103,24 @@ def test_sampled_row_without_corners_runs_at_typical_only(tmp_path):
     assert datasheet.run_text(row, summary) == "wake, tt, sample 1"
 
 
-def test_missing_run_shows_missing_and_no_number(tmp_path):
+def test_missing_run_shows_incomplete_and_no_number(tmp_path):
     rows = [entry for entry in FULL_VALUES if entry[:2] != ("wake_time", "ss_cold iload=0.005")]
     source = load(tmp_path, rows)
     _, summary = summary_of(source, "wake_time")
-    assert summary == {"status": "missing", "found": 5, "expected": 6}
+    assert summary == {"status": "incomplete", "found": 5, "expected": 6}
     line = table_line(source, "wake_time")
-    assert "missing" in line and "21" not in line.split("|", 3)[3]
+    assert "| incomplete |" in line and "5 of 6 runs" in line and "21" not in line.split("|", 3)[3]
 
 
-def test_row_with_no_value_shows_missing(tmp_path):
+def test_row_with_no_value_shows_not_run(tmp_path):
     source = load(tmp_path, [entry for entry in FULL_VALUES if entry[0] != "phase_margin"])
-    assert "| missing |" in table_line(source, "phase_margin")
+    assert "| not run |" in table_line(source, "phase_margin")
+
+
+def test_row_added_after_the_run_shows_not_run_and_no_number(tmp_path):
+    source = load(tmp_path)
+    line = table_line(source, "nm_phase_margin")
+    assert line == "| nm_phase_margin | min 65 |  | not run |  | deg | none of 3 runs in the report |  |"
 
 
 def test_pending_row_shows_pending_even_with_values(tmp_path):
@@ -208,10 +135,10 @@ def test_pending_row_shows_pending_even_with_values(tmp_path):
 def test_rows_fall_into_their_groups(tmp_path):
     lines = datasheet.result_table([load(tmp_path)])
     titles = [line for line in lines if line.startswith("| **")]
-    assert titles == ["| **Specification rows** | | | | | | | |", "| **Model** | | | | | | | |",
-                      "| **Datasheet characteristics** | | | | | | | |"]
+    assert titles == ["| **Specification rows** | | | | | | | |", "| **Project rows** | | | | | | | |",
+                      "| **Model** | | | | | | | |", "| **Datasheet characteristics** | | | | | | | |"]
     line = next(line for line in lines if line.startswith("| line_regulation"))
-    assert lines.index(line) == lines.index(titles[2]) + 1
+    assert lines.index(line) == lines.index(titles[3]) + 1
 
 
 def test_table_names_the_netlist_of_each_run(tmp_path):
@@ -356,13 +283,61 @@ def test_clock_stop_table_fails_on_a_missing_figure(tmp_path):
         datasheet.clock_stop_block(source)
 
 
-def test_readme_summary_names_runs_and_open_items_but_no_figures(monkeypatch):
-    monkeypatch.setattr(datasheet, "run_description", lambda source: f"{source['name']} (signoff run, SIGNOFF OPEN)")
-    pending = [("eldstep_ldo:spec:wake_time", "two corners still miss"), ("model", "not built yet")]
-    lines = datasheet.summary_block([{"name": "build/signoff/eldstep_ldo"}], pending)
-    text = "\n".join(lines)
-    assert "build/signoff/eldstep_ldo (signoff run, SIGNOFF OPEN)" in text
-    assert "eldstep_ldo:spec:wake_time" in text
-    assert "- model: not built yet" in text
-    assert "|" not in text
-    assert datasheet.summary_block([{"name": "build/signoff/eldstep_ldo"}], []) == lines[:3]
+# README AND DATASHEET
+
+def test_results_block_names_the_run_and_its_verdict(tmp_path):
+    source = load(tmp_path)
+    lines = datasheet.results_block([source], [])
+    assert lines[0] == f"Generated by `make datasheet` from {source['run']} (signoff run, SIGNOFF PASS)."
+
+
+def test_run_without_a_report_is_no_whole_run(tmp_path):
+    source = load(tmp_path)
+    (source["run"] / "report.json").unlink()
+    assert "no whole-run verdict" in datasheet.results_block([source], [])[0]
+
+
+def test_garbled_report_fails(tmp_path):
+    source = load(tmp_path)
+    (source["run"] / "report.json").write_text('{"verdict": ')
+    with pytest.raises(datasheet.DatasheetError, match="no verdict"):
+        datasheet.results_block([source], [])
+
+
+def test_readme_and_datasheet_get_the_same_table(tmp_path):
+    source = load(tmp_path)
+    begin, end = datasheet.markers("results")
+    lines = datasheet.results_block([source], [])
+    for name in ("README.md", "datasheet.md"):
+        (tmp_path / name).write_text(f"# {name}\n\n{begin}\nold\n{end}\n\nafter\n")
+        datasheet.update_document(tmp_path / name, {"results": lines})
+    readme = (tmp_path / "README.md").read_text()
+    assert readme.split(begin)[1] == (tmp_path / "datasheet.md").read_text().split(begin)[1]
+    assert "| wake_time (0.5, 5 mA) | max 25 | 20.6 | 21.2 | 21.5 | us | wake, ss_cold, 5 mA | extracted ldo_dac |" \
+        in readme
+
+
+# LOAD STEP PLOT
+
+def load_step_source(tmp_path, skip=None):
+    run = tmp_path / "demo"
+    for corner in CORNERS:
+        if corner == skip:
+            continue
+        folder = run / "spec" / "load_step" / corner
+        folder.mkdir(parents=True)
+        time = np.linspace(19e-6, 27e-6, 81)
+        load = np.where(time < 20e-6, 0.5e-3, 5e-3)
+        rows = "\n".join(f"{t:.9e} {1.2 - 0.1 * (t > 20e-6):.6f} {i:.6e}" for t, i in zip(time, load))
+        (folder / "load_step.dat").write_text("time v(vout) iload\n" + rows + "\n")
+    return {"config": {"corner": [{"name": corner} for corner in CORNERS]}, "run": run}
+
+
+def test_load_step_plot_is_drawn(tmp_path):
+    datasheet.plot_load_step(load_step_source(tmp_path), tmp_path / "plots")
+    assert (tmp_path / "plots" / "datasheet_load_step.png").stat().st_size > 1000
+
+
+def test_load_step_plot_fails_on_a_missing_run(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.plot_load_step(load_step_source(tmp_path, skip="ff_hot"), tmp_path / "plots")

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Types out spice/ldo_dac.spice, the X/Y resistor DAC: 84 unit resistors and four Gray-ordered switch trees."""
 
 import sys
 
@@ -81,24 +80,22 @@ def main():
            ".subckt ldo_dac VIN VSS VREF seg1 seg0 tap1 tap0 hold dac_out", ""]
 
     out.append("* X BRANCH")
-    out.append("* 30 kOhm units of 0.69 x 62.5 um: 0.32% sigma each, well under 0.1 LSB of DNL")
+    out.append("* 30 kOhm units, 0.69 x 62.5 um")
     nodes = ["x0", "x1", "x2", "x3", "VREF"]
     for i in range(X_UNITS):
         out.append(f"xrx{i} {nodes[i + 1]} {nodes[i]} VSS {UNIT}")
     out.append("")
 
     out.append("* STRING FOOT")
-    out.append("* Open while SD is held, so VREF feeds nothing while EN is low. The Y string")
-    out.append("* returns through x0 too. The drop across the switch shifts every node by nearly")
-    out.append("* the same amount, so it adds no DNL, and 8 um keeps that shift small at ss_1v62_0c.")
+    out.append("* Open while SD is held, so VREF feeds nothing while EN is low. The Y string returns")
+    out.append("* through x0 as well, so this one switch opens both strings.")
     out.append(mos("hold_in_n", "hold_b", "hold", "VSS", "n", 0.42))
     out.append(mos("hold_in_p", "hold_b", "hold", "VIN", "p", 0.84))
     out.append(mos("foot", "x0", "hold_b", "VSS", "n", 8))
     out.append("")
 
     out.append("* Y BRANCH")
-    out.append("* 80 units (5 R_Y, R_Y = 16 R_X) in four quarters; loading of the chosen segment "
-               "stays under 2.8 mV at VOUT")
+    out.append("* 80 units, R_Y = 16 R_X")
     for quarter in range(4):
         for unit in range(Y_UNITS_PER_QUARTER):
             index = quarter * Y_UNITS_PER_QUARTER + unit
@@ -108,7 +105,7 @@ def main():
     out.append("")
 
     out.append("* CONTROL DRIVERS")
-    out.append("* minimum inverters, each drives at most twelve small gates")
+    out.append("* minimum inverters")
     for signal in ("seg1", "seg0", "tap1", "tap0"):
         out.append(mos(f"{signal}_in_n", f"{signal}_b", signal, "VSS", "n", 0.42))
         out.append(mos(f"{signal}_in_p", f"{signal}_b", signal, "VIN", "p", 0.84))
@@ -117,31 +114,25 @@ def main():
     out.append("")
 
     out.append("* Y SEGMENT ADVANCE")
-    out.append("* The fourth code of a segment is the X node N_s+1 and does not use the Y string, so")
-    out.append("* the Y ends move to the next segment one code early. The string then settles during")
-    out.append("* that code instead of dragging the first tap of the new segment down by up to 112 mV.")
-    out.append("* Y = (G3, G2) advanced by one in Gray order while (T1, T0) = (1, 0), held at segment 3.")
+    out.append("* The fourth code of a segment is an X node, so the Y ends move to the next segment")
+    out.append("* one code early, while (T1, T0) = (1, 0), and the string settles during that code.")
     out += advance_logic()
     out.append("")
 
     x_nodes = ["x0", "x1", "x2", "x3", "VREF"]
     out.append("* Y BOTTOM END, N_y by Y")
-    out += tree("yb", x_nodes[0:4], "y_bot", "yseg1", "yseg0", 4,
-                "4 um keeps two in series under 2 kOhm at ss_1v62_0c")
+    out += tree("yb", x_nodes[0:4], "y_bot", "yseg1", "yseg0", 4, "4 um, series pair under 2 kOhm")
     out.append("")
     out.append("* Y TOP END, N_y+1 by Y")
-    out += tree("yt", x_nodes[1:5], "y_top", "yseg1", "yseg0", 4,
-                "4 um keeps two in series under 2 kOhm at ss_1v62_0c")
+    out += tree("yt", x_nodes[1:5], "y_top", "yseg1", "yseg0", 4, "4 um, series pair under 2 kOhm")
     out.append("")
     out.append("* FOURTH TAP, N_s+1 sensed on the X side")
-    out.append("* A separate tree carries no string current, so codes 3, 7, 11 and 15 are X nodes "
-               "and code 15 is VREF itself.")
-    out += tree("ys", x_nodes[1:5], "tap_x", "seg1", "seg0", 1,
-                "no DC current, small for leakage and injection")
+    out.append("* This tree carries no string current, so codes 3, 7, 11 and 15 are X nodes and code 15")
+    out.append("* is VREF itself.")
+    out += tree("ys", x_nodes[1:5], "tap_x", "seg1", "seg0", 1, "1 um, no DC current")
     out.append("")
     out.append("* TAP TREE, quarter by (T1, T0)")
-    out += tree("tp", ["y20", "y40", "y60", "tap_x"], "dac_out", "tap1", "tap0", 1,
-                "no DC current, small for leakage and injection")
+    out += tree("tp", ["y20", "y40", "y60", "tap_x"], "dac_out", "tap1", "tap0", 1, "1 um, no DC current")
     out.append("")
     out.append(".ends ldo_dac")
     text = "\n".join(out) + "\n"

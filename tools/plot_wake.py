@@ -96,12 +96,14 @@ def main(argv):
     axes[2].set_xlabel("time (us)")
 
     # EVENT MARKERS
-    markers = ((t_en, "EN", "k", "--"), (t_end, "end of code 15", "tab:purple", ":"),
-               (t_reg, f"t_reg {1e6 * (t_reg - t_en):.2f} us", "tab:green", "-."))
+    markers = ((t_en, f"EN rises ({1e6 * t_en:.2f} us)", "k", "--"), (t_end, "end of code 15", "tab:purple", ":"),
+               (t_reg, f"t_reg {1e6 * (t_reg - t_en):.2f} us after EN", "tab:green", "-."))
     for when, label, colour, style in markers:
         for axis in axes:
             axis.axvline(1e6 * when, color=colour, linestyle=style, linewidth=1,
                          label=label if axis is axes[0] else None)
+    axes[0].annotate("EN \u2191", xy=(1e6 * t_en, 0.45), xytext=(1e6 * t_en + 1.2, 0.45), va="center",
+                     arrowprops={"arrowstyle": "->", "color": "k", "linewidth": 0.8})
     for axis in axes:
         axis.grid(True, alpha=0.3)
     axes[0].legend(loc="upper left", fontsize=8)

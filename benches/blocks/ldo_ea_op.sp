@@ -45,12 +45,12 @@ foreach state 0 1 2
   end
   op
   let vout_v = v(vout)
-  let out_v = v(xdut.gate)
-  let tail_v = v(xdut.xea.tail)
-  let fold_v = v(xdut.xea.fold_r)
+  let out_v = v(xdut.xloop.gate)
+  let tail_v = v(xdut.xloop.xea.tail)
+  let fold_v = v(xdut.xloop.xea.fold_r)
   echo "state $state: vout $&vout_v V, out $&out_v V, tail $&tail_v V, fold_r $&fold_v V"
   foreach dev $devices
-    set base = "m.xdut.xea.{$dev}"
+    set base = "m.xdut.xloop.xea.{$dev}"
     let vds = abs(@{$base}[vds])
     let vdsat = abs(@{$base}[vdsat])
     let id_ua = 1e6 * abs(@{$base}[id])

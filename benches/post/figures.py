@@ -294,6 +294,93 @@ def reentry_figures(table, supply):
     return figures
 
 
+LINE_STEP_COLUMNS = ["time", "v(vin)", "v(vout)"]
+SETTLE_BAND = 0.005
+LEVEL_WINDOW = 0.5e-6
+
+
+def crossing_time(time, value, index, level):
+    """Time at which value passes level between samples index and index + 1."""
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def supply_edges(time, vin):
+    """Start time and direction (True for rising) of each VIN step. The start is extrapolated
+    from the step's 10% and 50% points, so a straight edge gives its exact start."""
+    low, high = float(np.min(vin)), float(np.max(vin))
+    swing = high - low
+    if swing < 0.05:
+        raise MeasureError(f"VIN never steps, its swing is {1e3 * swing:.1f} mV")
+    above = vin >= low + 0.5 * swing
+    edges = []
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        rising = bool(above[index + 1])
+        tenth = low + 0.1 * swing if rising else high - 0.1 * swing
+        old_side = np.nonzero(vin[:index + 1] < tenth if rising else vin[:index + 1] > tenth)[0]
+        if len(old_side) == 0:
+            raise MeasureError(f"the VIN step at {1e6 * time[index]:.2f} us leaves no settled level")
+        early = crossing_time(time, vin, old_side[-1], tenth)
+        middle = crossing_time(time, vin, index, low + 0.5 * swing)
+        edges.append((float(early - (middle - early) / 4), rising))
+    return edges
+
+
+def edge_response(time, vout, start, stop):
+    """Signed peak move of VOUT from its level before start, and the time from start until it
+    stays within the settling band, both up to stop."""
+    if start - LEVEL_WINDOW < time[0]:
+        raise MeasureError(f"less than {1e6 * LEVEL_WINDOW:g} us of VOUT before the step "
+                           f"at {1e6 * start:.2f} us")
+    level = window_mean(time, vout, start - LEVEL_WINDOW, start)
+    if abs(level - VOUT_NOMINAL) > REGULATION_BAND * VOUT_NOMINAL:
+        raise MeasureError(f"VOUT is at {level:.4f} V before the step at {1e6 * start:.2f} us")
+    band = SETTLE_BAND * level
+    before = (time >= start - LEVEL_WINDOW) & (time <= start)
+    if np.max(np.abs(vout[before] - level)) > band:
+        raise MeasureError(f"VOUT has not settled before the step at {1e6 * start:.2f} us")
+
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    deviation = np.abs(vout[inside] - level)
+    peak = int(np.argmax(deviation))
+    move = float(vout[inside[peak]] - level)
+    outside = np.nonzero(deviation > band)[0]
+    if len(outside) == 0:
+        return move, 0.0
+    last = outside[-1]
+    if last == len(inside) - 1:
+        raise MeasureError(f"VOUT has not settled within {1e2 * SETTLE_BAND:g}% "
+                           f"{1e6 * (stop - start):.2f} us after the step at {1e6 * start:.2f} us")
+    return move, float(crossing_time(time[inside], deviation, last, band) - start)
+
+
+def line_step_figures(table):
+    """VOUT's response to each VIN step, from the step's start to the next step or the end."""
+    time = table["time"]
+    vout = table["v(vout)"]
+    edges = supply_edges(time, table["v(vin)"])
+    stops = [start for start, _ in edges[1:]] + [float(time[-1])]
+    per_edge = {}
+    moves, settles = [], []
+    count = {True: 0, False: 0}
+    for (start, rising), stop in zip(edges, stops):
+        move, settle = edge_response(time, vout, start, stop)
+        moves.append(move)
+        settles.append(settle)
+        count[rising] += 1
+        name = "rise" if rising else "fall"
+        if count[rising] > 1:
+            name += f"_{count[rising]}"
+        per_edge[f"{name}_move_mv"] = 1e3 * move
+        per_edge[f"{name}_settle_us"] = 1e6 * settle
+    return {
+        "vout_move_mv": 1e3 * max(abs(move) for move in moves),
+        "settle_us": 1e6 * max(settles),
+        **per_edge,
+    }
+
+
 TESTMODE_COLUMNS = ["time", "v(vout)", "v(seg1)", "v(seg0)", "v(tap1)", "v(tap0)", "v(hold)",
                     "v(park)", "v(ready)"]
 
@@ -354,8 +441,9 @@ def main(argv):
             print(f"error: {error}", file=sys.stderr)
             return 1
         return 0
-    if len(argv) != 3 or argv[1] not in ("wake", "reentry", "testmode", "levels"):
-        print("usage: figures.py wake|reentry|testmode|levels TABLE, or figures.py loop", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in ("wake", "reentry", "testmode", "levels", "line_step"):
+        print("usage: figures.py wake|reentry|testmode|levels|line_step TABLE, or figures.py loop",
+              file=sys.stderr)
         return 2
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[2])
     try:
@@ -368,6 +456,8 @@ def main(argv):
             figures = reentry_figures(read_table(path, WAKE_COLUMNS), supply)
         elif argv[1] == "testmode":
             figures = testmode_figures(read_table(path, TESTMODE_COLUMNS), supply)
+        elif argv[1] == "line_step":
+            figures = line_step_figures(read_table(path, LINE_STEP_COLUMNS))
         else:
             figures = levels_figures(read_table(path, LEVELS_COLUMNS), supply)
     except MeasureError as error:

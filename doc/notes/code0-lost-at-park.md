@@ -9,4 +9,4 @@ We changed four things, each checked with the wake at all four corners:
 - The EA sees code 0, not VSS, while the gate is parked, so it already pulls the right way when the park lets go.
 - gm1 was raised, and the bleeder went from 100 to 200 uA to keep the SS loop margin.
 
-Step 0 is now counted from VOUT at the end of the park. The wake prints it as step_0_lsb, and the ramp row holds every step between 0.5 and 1.5 LSB at every corner and both loads. Its figure is in the README's results table.
+Step 0 is now counted from VOUT at the end of the park. The wake prints it as step_0_lsb, and the ramp row holds every step between 0.5 and 1.5 LSB at every corner and both loads. Its figure is in the datasheet's electrical characteristics (doc/datasheet.md).

@@ -17,6 +17,6 @@ Each attempt was held to the project row code_error_mismatch with
 | 10 uA tail, 120/0.5 pair, first-cut mirrors, schematic DAC | 16.1 mV (ss_1v62_0c) |
 | today's EA, schematic DAC | 13.1 mV (ss_1v62_0c) |
 
-The same seeds draw different values once the netlist changes, and with the extracted DAC and mux in today's run the row is met. Its figure is in the README's results table. The margin rests on a sigma near 1.8 mV of input offset, so a few of the 20 samples reach half the limit.
+The same seeds draw different values once the netlist changes, and with the extracted DAC and mux in today's run the row is met. Its figure is in the datasheet's electrical characteristics (doc/datasheet.md). The margin rests on a sigma near 1.8 mV of input offset, so a few of the 20 samples reach half the limit.
 
 The systematic part of the error is the DAC's loading of the selected X segment by the Y string, which swings each code by a few mV around the ideal within a segment, plus the drop of the 5 uA string current in the 100 Ohm reference source and the loop's load regulation. At ss_1v62_0c and 5 mA, on the nominal testmode run of `signoff run signoff/eldstep_ldo.toml`, the errors of codes 0 to 15 in mV are 0.39, -0.51, -1.36, 1.52, -1.12, -1.78, -2.49, -0.03, -0.86, -1.30, -2.20, 0.59, -0.06, -0.74, -1.84 and -2.47. The pattern repeats in each segment of four codes, as the loading does.

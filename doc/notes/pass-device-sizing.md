@@ -12,4 +12,4 @@ The pass device is now eight pfet_01v8 instances of 288/0.18 um (72 fingers of 4
 
 The cold slow corner binds, because its threshold is the highest, and the gate still sits above 0.6 V there at 5.1 mA. The hot slow corner carries more than three times the current with the gate at 0.6 V.
 
-The same runs print gm2 at 0.5 mA and VIN at the corner's level as gm2_0m5_ms, 6.6 mS at ff_1v98_85c and 6.7 mS at ss_1v62_85c. That is short of the 8 mS that the phase-margin budget assumes (eldstep_ldo architecture, Budgets). In the kit's pfet_01v8 the gm/Id at these currents and 85 C hardly depends on width or length, so a larger device does not help. The NM margin at ff_1v98_85c and 0.5 mA is held by the phase_margin row of the loop bench, and its figure is in the README's results table.
+The same runs print gm2 at 0.5 mA and VIN at the corner's level as gm2_0m5_ms, 6.6 mS at ff_1v98_85c and 6.7 mS at ss_1v62_85c. That is short of the 8 mS that the phase-margin budget assumes (eldstep_ldo architecture, Budgets). In the kit's pfet_01v8 the gm/Id at these currents and 85 C hardly depends on width or length, so a larger device does not help. The NM margin at ff_1v98_85c and 0.5 mA is held by the phase_margin row of the loop bench, and its figure is in the datasheet's electrical characteristics (doc/datasheet.md).

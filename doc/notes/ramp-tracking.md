@@ -9,6 +9,6 @@ track_dnl_lsb = 0.291
 
 The cause is the loop's speed in SS. The closed loop follows the reference with a time constant near 2 Cc / gm1, about 0.5 to 0.7 us at the slow corners, and the DAC tap itself settles through 450 to 600 kOhm into the EA's input capacitance.
 
-We raised the EA tail to 10 uA and cut the input pair's gate area from 200 to 59 um2, which raises gm1/Cc by about 1.5 and shortens the tap's settling. The tracking DNL is now held by the project row ramp_tracking at every corner and both loads, and by ramp_tracking_mismatch under 20 samples at ss_1v62_85c. Its figures are in the README's results table.
+We raised the EA tail to 10 uA and cut the input pair's gate area from 200 to 59 um2, which raises gm1/Cc by about 1.5 and shortens the tap's settling. The tracking DNL is now held by the project row ramp_tracking at every corner and both loads, and by ramp_tracking_mismatch under 20 samples at ss_1v62_85c. Its figures are in the datasheet's electrical characteristics (doc/datasheet.md).
 
 Doubling the tail instead, with the first cut's 200/1 pair, took the SS loop at codes 1 and 9 under 45 degrees at ff_1v98_85c and 0.5 mA, because the pair's gate capacitance to its tail pulls the Y tap along with fb (see the note on the pair and the Y taps).
