@@ -244,17 +244,22 @@ def integrated_noise(frequency, density, band=NOISE_BAND):
 
 def output_noise(regulator, calibration, load_ohm):
     """VOUT noise density in NM with a noiseless reference: the EA's input noise and the divider's
-    thermal noise at fb through the loop, and the pass block's VOUT current noise."""
+    thermal noise at fb through the loop, the pass block's VOUT current noise and the buffer's
+    current noise into the gate."""
     noise = calibration["noise"]
-    frequency = np.asarray(noise["frequency"], dtype=float)
-    ea_input = np.asarray(noise["ea_input"], dtype=float)
-    pass_output = np.asarray(noise["pass_output"], dtype=float)
+    frequency = ldo_model.table(noise, "frequency")
+    ea_input = ldo_model.table(noise, "ea_input")
+    pass_output = ldo_model.table(noise, "pass_output")
+    gate_current = ldo_model.table(noise, "gate_current")
+    if not (ea_input.shape == pass_output.shape == gate_current.shape == frequency.shape):
+        raise ldo_model.CalibrationError("noise densities do not match their frequencies")
     block = regulator.pass_block
     parallel = block.divider_top * block.divider_bottom / (block.divider_top + block.divider_bottom)
     divider = math.sqrt(4 * ldo_model.BOLTZMANN * (calibration["temperature"] + 273.15) * parallel)
-    from_input, from_current = regulator.small_signal(load_ohm, frequency)
+    from_input, from_current, from_gate = regulator.small_signal(load_ohm, frequency)
     density = np.sqrt(np.abs(from_input) ** 2 * (ea_input ** 2 + divider ** 2)
-                      + np.abs(from_current) ** 2 * pass_output ** 2)
+                      + np.abs(from_current) ** 2 * pass_output ** 2
+                      + np.abs(from_gate) ** 2 * gate_current ** 2)
     return frequency, density
 
 

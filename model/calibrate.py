@@ -15,6 +15,10 @@ EA_STEER_V = 0.3
 PASS_GATE_STEP_V = 0.01
 PASS_VOUT_STEP_V = 0.05
 CAPACITANCE_GATES = (0.3, 0.6, 0.8, 1.0, 1.2, 1.4)
+BUFFER_COMP_V = (-0.5, 1.0, 0.005)  # comp grid, from where the substrate junctions take over to common gate off
+BUFFER_GATE_STEP_V = 0.025
+BUFFER_ANCHOR_GATE_V = 1.2
+BUFFER_REST_GATE_V = 0.8
 NOISE_POINTS = "dec 10 10 1meg"
 
 
@@ -291,19 +295,22 @@ def ea_noise_deck(offset, gate):
 
 # PASS DEVICE
 
-def pass_deck(supply, gate_levels):
+def pass_deck(supply, gate_levels, rest_comp):
+    """The pass block with comp held at its rest level, so that the capacitances of gate, comp and
+    VOUT come apart at 100 kHz."""
     lines = [BIAS_FED,
              "xea_mirror ib_ea ib_ea 0 0 sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3",
              "vvout vout 0 dc 1.2 ac 0",
              "vgate gate 0 dc 0.9 ac 0",
+             f"vcomp xpass.comp 0 dc {rest_comp:.6f} ac 0",
              control_sources(("hold", "park", "bleed"), ["0"] * 3),
              "xpass vin 0 vout gate fb ib_pass hold park bleed ldo_pass",
              ".control",
              "set wr_singlescale",
              "option numdgt=8",
-             "* pass device over gate and output",
+             "* pass device over gate and output, as the current into VOUT, which the buffer does not reach",
              f"dc vgate 0 {supply} {PASS_GATE_STEP_V} vvout 0 {supply} {PASS_VOUT_STEP_V}",
-             "let ipass = -i(vsupply)",
+             "let ipass = i(vvout)",
              "wrdata pass.dat v(vout) ipass",
              "destroy all",
              "* divider, pass device off",
@@ -327,8 +334,13 @@ def pass_deck(supply, gate_levels):
              f"dc vvout 0 {supply} 0.01",
              "wrdata vout_clamp.dat -i(vvout)",
              "destroy all",
-             "* gate while parked, and the park's own supply current",
+             "* gate with the buffer alone, then parked, with the park's own supply current",
              "alter vvout dc = 0",
+             "alter vpark dc = 0",
+             f"dc vgate 0 {supply} 0.005",
+             "wrdata gate_buffer.dat -i(vgate)",
+             "destroy all",
+             f"alter vpark dc = {supply}",
              f"dc vgate 0 {supply} 0.005",
              "wrdata gate_park.dat -i(vgate)",
              "let isupply = -i(vsupply)",
@@ -346,7 +358,6 @@ def pass_deck(supply, gate_levels):
     for index, gate in enumerate(gate_levels):
         lines += [f"alter vgate dc = {gate}",
                   "alter vgate acmag = 1",
-                  "alter vvout acmag = 0",
                   "ac lin 1 100k 100k",
                   "let cgate = imag(-i(vgate)) / (2 * pi * 100k)",
                   f'echo "cgate_{index} = $&cgate"',
@@ -354,13 +365,22 @@ def pass_deck(supply, gate_levels):
                   "alter vgate acmag = 0",
                   "alter vvout acmag = 1",
                   "ac lin 1 100k 100k",
-                  "let cmiller = -imag(-i(vgate)) / (2 * pi * 100k)",
-                  f'echo "cmiller_{index} = $&cmiller"',
+                  "let cgd = imag(i(vgate)) / (2 * pi * 100k)",
+                  "let cc = imag(i(vcomp)) / (2 * pi * 100k)",
+                  f'echo "cgd_{index} = $&cgd"',
+                  f'echo "cc_{index} = $&cc"',
                   "let hfb_re = real(v(fb))",
                   "let hfb_im = imag(v(fb))",
                   f'echo "hfb_re_{index} = $&hfb_re"',
                   f'echo "hfb_im_{index} = $&hfb_im"',
-                  "destroy all"]
+                  "destroy all",
+                  "alter vvout acmag = 0",
+                  "alter vcomp acmag = 1",
+                  "ac lin 1 100k 100k",
+                  "let ccomp = imag(-i(vcomp)) / (2 * pi * 100k)",
+                  f'echo "ccomp_{index} = $&ccomp"',
+                  "destroy all",
+                  "alter vcomp acmag = 0"]
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -379,22 +399,24 @@ def read_pass(figures, folder, supply, gate_levels):
     off = read_columns(os.path.join(folder, "vout_off.dat"), 2)
     bleed = read_columns(os.path.join(folder, "vout_bleed.dat"), 2)
     clamp = read_columns(os.path.join(folder, "vout_clamp.dat"), 2)
+    buffer = read_columns(os.path.join(folder, "gate_buffer.dat"), 2)
     park = read_columns(os.path.join(folder, "gate_park.dat"), 2)
     park_supply = read_columns(os.path.join(folder, "supply_park.dat"), 2)
     hold = read_columns(os.path.join(folder, "gate_hold.dat"), 2)
 
     # park source and pull-up as the current that each puts into the gate; the sweeps hold the
-    # current that vgate had to supply
-    if not np.array_equal(park[:, 0], hold[:, 0]):
-        raise SimulationError("pass: park and pull-up sweeps differ")
+    # current that vgate had to supply, less the buffer's, which the model takes from its own tables
+    if not (np.array_equal(park[:, 0], hold[:, 0]) and np.array_equal(park[:, 0], buffer[:, 0])):
+        raise SimulationError("pass: park, pull-up and buffer sweeps differ")
     park_gate = zero_crossing(park[:, 0], park[:, 1])
     park_supply_current = float(np.interp(park_gate, park_supply[:, 0], park_supply[:, 1]))
 
     capacitance = []
     for index in range(len(gate_levels)):
-        cgate, cmiller, hre, him = need(figures, [f"cgate_{index}", f"cmiller_{index}",
-                                                  f"hfb_re_{index}", f"hfb_im_{index}"], "pass")
-        capacitance.append((cgate, cmiller, complex(hre, him)))
+        cgate, cgd, cc, ccomp, hre, him = need(figures, [f"cgate_{index}", f"cgd_{index}", f"cc_{index}",
+                                                         f"ccomp_{index}", f"hfb_re_{index}", f"hfb_im_{index}"],
+                                               "pass")
+        capacitance.append((cgate, cgd, complex(hre, him), cc, ccomp))
     resistance_total = 1.2 / divider_current
     resistance_bottom = ratio * resistance_total
     resistance_top = resistance_total - resistance_bottom
@@ -407,11 +429,13 @@ def read_pass(figures, folder, supply, gate_levels):
         "vout_grid": off[:, 0].tolist(),
         "bleed": (bleed[:, 1] - off[:, 1]).tolist(),
         "clamp": (clamp[:, 1] - off[:, 1]).tolist(),
-        "gate_grid": park[:, 0].tolist(), "park_current": (-park[:, 1]).tolist(),
-        "pullup_current": (-hold[:, 1]).tolist(), "park_gate": park_gate, "park_supply": park_supply_current,
+        "gate_grid": park[:, 0].tolist(), "park_current": (buffer[:, 1] - park[:, 1]).tolist(),
+        "pullup_current": (buffer[:, 1] - hold[:, 1]).tolist(), "park_gate": park_gate,
+        "park_supply": park_supply_current,
         "cap_gates": list(gate_levels),
-        "cgate": [c[0] for c in capacitance], "cmiller": [c[1] for c in capacitance],
+        "cgate": [c[0] for c in capacitance], "cgd": [c[1] for c in capacitance],
         "feed_forward": feed_forward, "fb_capacitance": fb_capacitance,
+        "cc": capacitance[-1][3], "ccomp": capacitance[-1][4],
     }
 
 
@@ -427,22 +451,101 @@ def solve_divider(transfer, omega, top, bottom):
     return float(solution[0]), float(solution[1])
 
 
+# CURRENT BUFFER
+
+def buffer_deck(supply):
+    """comp held over its range and the gate over its own, with VOUT at VIN, so the pass device
+    carries nothing and the block's supply current is the buffer's."""
+    low, high, step = BUFFER_COMP_V
+    return "\n".join([BIAS_FED,
+                      "xea_mirror ib_ea ib_ea 0 0 sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3",
+                      f"vvout vout 0 {supply}",
+                      "vgate gate 0 0.9",
+                      "vcomp xpass.comp 0 0.3",
+                      "vblock vin vin_block 0",
+                      control_sources(("hold", "park", "bleed"), ["0"] * 3),
+                      "xpass vin_block 0 vout gate fb ib_pass hold park bleed ldo_pass",
+                      ".control",
+                      "set wr_singlescale",
+                      "option numdgt=8",
+                      f"dc vcomp {low} {high} {step} vgate 0 {supply} {BUFFER_GATE_STEP_V}",
+                      "let into_gate = i(vgate)",
+                      "let into_comp = i(vcomp)",
+                      "let block_supply = -i(vblock)",
+                      "wrdata buffer.dat v(gate) into_gate into_comp block_supply",
+                      ".endc"])
+
+
+def read_buffer(folder, supply):
+    """xbuf_src, xbuf_cg and xbuf_sink as three currents from the two that the sweep gives:
+    into the gate, xbuf_src less xbuf_cg, and into comp, xbuf_cg less xbuf_sink. Their sum
+    is xbuf_src less xbuf_sink, a function of the gate plus one of comp, and fixes both once
+    xbuf_src is known at one point: comp at the top of its grid and the gate above it, where
+    xbuf_cg is off."""
+    data = read_columns(os.path.join(folder, "buffer.dat"), 5)
+    low, high, step = BUFFER_COMP_V
+    comps = np.round(np.arange(low, high + step / 2, step), 6)
+    gates = np.round(np.arange(0, supply + BUFFER_GATE_STEP_V / 2, BUFFER_GATE_STEP_V), 6)
+    if data.shape[0] != len(comps) * len(gates):
+        raise SimulationError("buffer.dat: the sweep is not a whole grid")
+    swept_comps = data[:len(comps), 0]
+    swept_gates = data[::len(comps), 1]
+    if not (np.allclose(swept_comps, comps, atol=1e-6) and np.allclose(swept_gates, gates, atol=1e-6)):
+        raise SimulationError("buffer.dat: the sweep does not match its grid")
+    into_gate = data[:, 2].reshape(len(gates), len(comps))
+    into_comp = data[:, 3].reshape(len(gates), len(comps))
+    block_supply = data[:, 4].reshape(len(gates), len(comps))
+
+    anchor = int(np.argmin(np.abs(gates - BUFFER_ANCHOR_GATE_V)))
+    total = into_gate + into_comp
+    sink = into_gate[anchor, -1] - total[anchor, :]
+    source = total[:, -1] + sink[-1]
+    common_gate = source[:, None] - into_gate
+    rest = float(np.median(np.abs(source)))
+    mismatch = np.max(np.abs(total - (source[:, None] - sink[None, :])))
+    if mismatch > 0.01 * rest:
+        raise SimulationError(f"buffer: xbuf_src and xbuf_sink do not separate ({mismatch:.3g} A)")
+    if np.max(np.abs(common_gate[anchor:, -1])) > 0.01 * rest:
+        raise SimulationError("buffer: xbuf_cg still conducts with comp at the top of its grid")
+
+    # rest of comp where xbuf_cg carries what xbuf_sink takes, and the gate's balance there
+    rest_row = int(np.argmin(np.abs(gates - BUFFER_REST_GATE_V)))
+    rest_comp = zero_crossing(comps, into_comp[rest_row])
+    gm = -float(np.interp(rest_comp, comps, np.gradient(common_gate[rest_row], comps)))
+    if gm <= 0:
+        raise SimulationError("buffer: xbuf_cg does not carry more as comp falls")
+    supply_at_rest = np.array([np.interp(rest_comp, comps, row) for row in block_supply])
+    return {"comps": comps.tolist(), "gates": gates.tolist(),
+            "source": source.tolist(), "sink": sink.tolist(), "common_gate": common_gate.tolist(),
+            "block_supply": (supply_at_rest - source).tolist(),
+            "rest_comp": rest_comp, "rest_gate": float(gates[rest_row]), "gm": gm,
+            "rest_current": float(np.interp(rest_comp, comps, sink)),
+            "gate_balance": float(np.interp(rest_comp, comps, into_gate[rest_row]))}
+
+
 def pass_noise_deck(gate):
+    """VOUT's current noise with the gate held, then the gate's own with VOUT held, which the buffer's
+    sources and the replica behind xbuf_src put in."""
     return "\n".join([BIAS_FED,
                       "xea_mirror ib_ea ib_ea 0 0 sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3",
                       "vsense vout held 0",
                       "vvout held 0 1.2",
-                      f"vgate gate 0 dc {gate} ac 1",
+                      "vgate_sense gate gate_held 0",
+                      f"vgate gate_held 0 dc {gate} ac 1",
                       control_sources(("hold", "park", "bleed"), ["0"] * 3),
                       "xpass vin 0 vout gate fb ib_pass hold park bleed ldo_pass",
-                      "* VOUT current as a voltage, output-referred",
+                      "* currents as voltages, so .noise can refer them to the output",
                       "hsense current 0 vsense 1",
+                      "hgate_sense gate_current 0 vgate_sense 1",
                       ".control",
-                      f"noise v(current) vgate {NOISE_POINTS}",
-                      "setplot noise1",
                       "set wr_singlescale",
                       "option numdgt=8",
+                      f"noise v(current) vgate {NOISE_POINTS}",
+                      "setplot noise1",
                       "wrdata pass_noise.dat onoise_spectrum",
+                      f"noise v(gate_current) vgate {NOISE_POINTS}",
+                      "setplot noise3",
+                      "wrdata gate_noise.dat onoise_spectrum",
                       ".endc"])
 
 
@@ -487,9 +590,11 @@ def calibrate(runner, supply, temperature):
     figures, folder = runner.run("cal_ea", "ramp model calibration: EA transfer and input",
                                  ea_deck(supply, common_modes))
     calibration["ea"] = read_ea(figures, folder, common_modes)
+    _, folder = runner.run("cal_buffer", "ramp model calibration: current buffer", buffer_deck(supply))
+    calibration["buffer"] = read_buffer(folder, supply)
     gates = [gate for gate in CAPACITANCE_GATES if gate < supply - 0.05]
     figures, folder = runner.run("cal_pass", "ramp model calibration: pass device and VOUT sinks",
-                                 pass_deck(supply, gates))
+                                 pass_deck(supply, gates, calibration["buffer"]["rest_comp"]))
     calibration["pass"] = read_pass(figures, folder, supply, gates)
     ea = calibration["ea"]
     nm_gate = nominal_gate(calibration["pass"])
@@ -502,10 +607,11 @@ def calibrate(runner, supply, temperature):
     calibration["noise"] = {"frequency": noise[:, 0].tolist(), "ea_input": noise[:, 1].tolist()}
     figures, folder = runner.run("cal_pass_noise", "ramp model calibration: pass device noise",
                                  pass_noise_deck(nm_gate))
-    noise = read_columns(os.path.join(folder, "pass_noise.dat"), 2)
-    if not np.allclose(noise[:, 0], calibration["noise"]["frequency"]):
-        raise SimulationError("pass noise: frequencies differ from the EA's")
-    calibration["noise"]["pass_output"] = noise[:, 1].tolist()
+    for name, label in (("pass_noise", "pass_output"), ("gate_noise", "gate_current")):
+        noise = read_columns(os.path.join(folder, f"{name}.dat"), 2)
+        if not np.allclose(noise[:, 0], calibration["noise"]["frequency"]):
+            raise SimulationError(f"{name}: frequencies differ from the EA's")
+        calibration["noise"][label] = noise[:, 1].tolist()
     title, body = bias_deck(runner.root)
     figures, _ = runner.run("cal_bias", title, body)
     calibration["bias"] = read_bias(figures)

@@ -284,11 +284,18 @@ class PassBlock:
         self.park_supply = float(table(calibration, "pass", "park_supply"))
         self.cap_gates = rising(table(calibration, "pass", "cap_gates"), "capacitance gate grid")
         self.gate_capacitance = table(calibration, "pass", "cgate")
-        self.miller = table(calibration, "pass", "cmiller")
+        self.gate_drain = table(calibration, "pass", "cgd")
         self.feed_forward = float(table(calibration, "pass", "feed_forward"))
         self.fb_capacitance = float(table(calibration, "pass", "fb_capacitance")) + FB_WIRE
-        if np.any(self.miller <= 0) or np.any(self.gate_capacitance <= self.miller) or self.feed_forward <= 0:
+        self.compensation = float(table(calibration, "pass", "cc"))
+        self.comp_capacitance = float(table(calibration, "pass", "ccomp"))
+        if (self.gate_drain.shape != self.cap_gates.shape or self.gate_capacitance.shape != self.cap_gates.shape):
+            raise CalibrationError("gate capacitance tables do not match their grid")
+        if (np.any(self.gate_drain <= 0) or np.any(self.gate_capacitance <= self.gate_drain)
+                or self.feed_forward <= 0 or self.compensation <= 0
+                or self.comp_capacitance <= self.compensation):
             raise CalibrationError("pass block capacitances not physical")
+        self.buffer = CurrentBuffer(calibration)
         for name in ("bleed", "clamp"):
             if getattr(self, name).shape != self.vout_grid.shape:
                 raise CalibrationError(f"{name} table does not match its grid")
@@ -297,10 +304,66 @@ class PassBlock:
                 raise CalibrationError(f"{name} table does not match its grid")
 
     def capacitances(self, gate):
-        """Gate to ground (less the Miller part) and gate to VOUT."""
+        """Gate to ground and the pass device's own gate to VOUT."""
         total = np.interp(gate, self.cap_gates, self.gate_capacitance)
-        miller = np.interp(gate, self.cap_gates, self.miller)
-        return total - miller, miller
+        gate_drain = np.interp(gate, self.cap_gates, self.gate_drain)
+        return total - gate_drain, gate_drain
+
+
+class CurrentBuffer:
+    """The common-gate buffer between comp and the gate: xbuf_src into the gate over the gate,
+    xbuf_sink out of comp over comp, and xbuf_cg from the gate into comp over both."""
+
+    def __init__(self, calibration):
+        self.comps = rising(table(calibration, "buffer", "comps"), "buffer comp grid")
+        self.gates = rising(table(calibration, "buffer", "gates"), "buffer gate grid")
+        self.source = table(calibration, "buffer", "source")
+        self.sink = table(calibration, "buffer", "sink")
+        self.common_gate = table(calibration, "buffer", "common_gate")
+        self.block_supply = table(calibration, "buffer", "block_supply")
+        self.rest_comp = float(table(calibration, "buffer", "rest_comp"))
+        if (self.source.shape != self.gates.shape or self.block_supply.shape != self.gates.shape
+                or self.sink.shape != self.comps.shape
+                or self.common_gate.shape != (len(self.gates), len(self.comps))):
+            raise CalibrationError("buffer tables do not match their grids")
+        rest_sink = np.interp(self.rest_comp, self.comps, self.sink)
+        if not self.comps[0] < self.rest_comp < self.comps[-1] or rest_sink <= 0:
+            raise CalibrationError("buffer has no rest inside its comp grid")
+
+    def common_gate_current(self, comp, gate):
+        """xbuf_cg's drain current, bilinear in comp and gate, and its slopes against each."""
+        comp = limit(comp, self.comps[0], self.comps[-1])
+        gate = limit(gate, self.gates[0], self.gates[-1])
+        row = limit(np.searchsorted(self.gates, gate) - 1, 0, len(self.gates) - 2)
+        column = limit(np.searchsorted(self.comps, comp) - 1, 0, len(self.comps) - 2)
+        height = self.gates[row + 1] - self.gates[row]
+        width = self.comps[column + 1] - self.comps[column]
+        u = (comp - self.comps[column]) / width
+        v = (gate - self.gates[row]) / height
+        a = self.common_gate[row, column]
+        b = self.common_gate[row, column + 1]
+        c = self.common_gate[row + 1, column]
+        d = self.common_gate[row + 1, column + 1]
+        value = (1 - u) * (1 - v) * a + u * (1 - v) * b + (1 - u) * v * c + u * v * d
+        d_comp = ((1 - v) * (b - a) + v * (d - c)) / width
+        d_gate = ((1 - u) * (c - a) + u * (d - b)) / height
+        return value, d_comp, d_gate
+
+    def gm(self, comp, gate):
+        return -self.common_gate_current(comp, gate)[1]
+
+    def settled(self, gate):
+        """comp where xbuf_cg carries what xbuf_sink takes, and the net current into the gate there."""
+        low, high = self.comps[0], self.comps[-1]
+        for _ in range(50):
+            comp = 0.5 * (low + high)
+            common_gate, _, _ = self.common_gate_current(comp, gate)
+            if common_gate > np.interp(comp, self.comps, self.sink):
+                low = comp
+            else:
+                high = comp
+        common_gate, _, _ = self.common_gate_current(comp, gate)
+        return float(comp), float(np.interp(gate, self.gates, self.source) - common_gate)
 
 
 # SEQUENCER
@@ -349,9 +412,10 @@ class Sequencer:
 # REGULATOR
 
 class Regulator:
-    """The loop as four node equations, integrated by linearly implicit Euler:
-    ref_ea follows its source's Thevenin level; fb, gate and VOUT are coupled by the Miller and
-    feed-forward capacitors, the EA, the pass device and the VOUT sinks."""
+    """The loop as five node equations, integrated by linearly implicit Euler:
+    ref_ea follows its source's Thevenin level; fb, gate, VOUT and comp are coupled by Cc from VOUT
+    to comp, the current buffer from comp into the gate, the pass device's own gate to VOUT
+    capacitance, the feed-forward capacitor, the EA, the pass device and the VOUT sinks."""
 
     def __init__(self, calibration, load_ohm, decap=1e-9):
         self.supply = float(table(calibration, "supply"))
@@ -376,12 +440,13 @@ class Regulator:
 
     # NODE EQUATIONS
 
-    def flows(self, source, ref, fb, gate, vout, load, bias, hold, park, bleed_on):
-        """Inflows of (ref_ea, fb, gate, VOUT), their Jacobian, the capacitance matrix and the drain
-        current. source indexes the state's source at ref_ea: a code, then held, then NM."""
+    def flows(self, source, ref, fb, gate, vout, comp, load, bias, hold, park, bleed_on):
+        """Inflows of (ref_ea, fb, gate, VOUT, comp), their Jacobian, the capacitance matrix and the
+        drain current. source indexes the state's source at ref_ea: a code, then held, then NM."""
         block = self.pass_block
+        buffer = block.buffer
         ea = self.ea
-        lanes = np.broadcast(ref, fb, gate, vout, load).shape
+        lanes = np.broadcast(ref, fb, gate, vout, comp, load).shape
         e = ref - fb
         sink, d_e, d_gate_ea = ea.sink_current(e, ref, gate, bias)
         drain, d_gate_pass, d_vout_pass = block.device.current(gate, vout)
@@ -389,67 +454,95 @@ class Regulator:
         pullup_current, pullup_slope = interpolate_with_slope(gate, block.gate_grid, block.pullup)
         bleed_current, bleed_slope = interpolate_with_slope(vout, block.vout_grid, block.bleed)
         clamp_current, clamp_slope = interpolate_with_slope(vout, block.vout_grid, block.clamp)
+
+        # the buffer runs from the bias block's current, as the EA does
+        buffer_source, buffer_source_slope = interpolate_with_slope(gate, buffer.gates, buffer.source)
+        buffer_sink, buffer_sink_slope = interpolate_with_slope(comp, buffer.comps, buffer.sink)
+        common_gate, common_gate_comp, common_gate_gate = buffer.common_gate_current(comp, gate)
+        buffer_source, buffer_source_slope = bias * buffer_source, bias * buffer_source_slope
+        buffer_sink, buffer_sink_slope = bias * buffer_sink, bias * buffer_sink_slope
+        common_gate, common_gate_comp, common_gate_gate = (bias * common_gate, bias * common_gate_comp,
+                                                           bias * common_gate_gate)
+
         conductance = self.source_conductance[source]
         ref_in = (self.source_level[source] - ref) * conductance
         fb_in = (vout - fb) / block.divider_top - fb / block.divider_bottom
-        gate_in = -sink + park * park_current + hold * pullup_current
+        gate_in = -sink + buffer_source - common_gate + park * park_current + hold * pullup_current
         vout_in = (drain - vout / load - (vout - fb) / block.divider_top
                    - bleed_on * bleed_current - park * clamp_current)
+        comp_in = common_gate - buffer_sink
 
-        jacobian = np.zeros(lanes + (4, 4))
+        jacobian = np.zeros(lanes + (5, 5))
         jacobian[..., 0, 0] = -conductance
         jacobian[..., 1, 1] = -1 / block.divider_top - 1 / block.divider_bottom
         jacobian[..., 1, 3] = 1 / block.divider_top
         jacobian[..., 2, 0] = -d_e
         jacobian[..., 2, 1] = d_e
-        jacobian[..., 2, 2] = -d_gate_ea + park * park_slope + hold * pullup_slope
+        jacobian[..., 2, 2] = (-d_gate_ea + buffer_source_slope - common_gate_gate + park * park_slope
+                               + hold * pullup_slope)
+        jacobian[..., 2, 4] = -common_gate_comp
         jacobian[..., 3, 1] = 1 / block.divider_top
         jacobian[..., 3, 2] = d_gate_pass
         jacobian[..., 3, 3] = (d_vout_pass - 1 / load - 1 / block.divider_top
                                - bleed_on * bleed_slope - park * clamp_slope)
+        jacobian[..., 4, 2] = common_gate_gate
+        jacobian[..., 4, 4] = common_gate_comp - buffer_sink_slope
 
         # the input pair couples ref_ea and fb through its gates and the tail
-        ground, miller = block.capacitances(gate)
-        capacitance = np.zeros(lanes + (4, 4))
+        ground, gate_drain = block.capacitances(gate)
+        compensation = block.compensation
+        capacitance = np.zeros(lanes + (5, 5))
         capacitance[..., 0, 0] = self.source_capacitance[source] + ea.input_common / 2 + ea.input_differential
         capacitance[..., 0, 1] = -ea.input_differential
         capacitance[..., 1, 0] = -ea.input_differential
         capacitance[..., 1, 1] = (block.fb_capacitance + block.feed_forward + ea.input_common / 2
                                   + ea.input_differential)
         capacitance[..., 1, 3] = -block.feed_forward
-        capacitance[..., 2, 2] = ground + miller
-        capacitance[..., 2, 3] = -miller
+        capacitance[..., 2, 2] = ground + gate_drain
+        capacitance[..., 2, 3] = -gate_drain
         capacitance[..., 3, 1] = -block.feed_forward
-        capacitance[..., 3, 2] = -miller
-        capacitance[..., 3, 3] = self.decap + miller + block.feed_forward
-        rhs = np.stack(np.broadcast_arrays(ref_in, fb_in, gate_in, vout_in), axis=-1)
-        return rhs, jacobian, capacitance, drain
+        capacitance[..., 3, 2] = -gate_drain
+        capacitance[..., 3, 3] = self.decap + gate_drain + compensation + block.feed_forward
+        capacitance[..., 3, 4] = -compensation
+        capacitance[..., 4, 3] = -compensation
+        capacitance[..., 4, 4] = block.comp_capacitance
+        rhs = np.stack(np.broadcast_arrays(ref_in, fb_in, gate_in, vout_in, comp_in), axis=-1)
+        supply = drain + buffer_source + bias * np.interp(gate, buffer.gates, buffer.block_supply)
+        return rhs, jacobian, capacitance, supply
 
     def small_signal(self, load_ohm, frequency):
-        """VOUT per volt of noise in series with the EA input, and per amp into VOUT, in NM."""
+        """VOUT per volt of noise in series with the EA input, per amp into VOUT and per amp into the
+        gate, in NM."""
         vout, gate = self.settled(self.nm_level, load_ohm)
+        comp, _ = self.pass_block.buffer.settled(gate)
         ratio = self.pass_block.divider_bottom / (self.pass_block.divider_top + self.pass_block.divider_bottom)
         _, jacobian, capacitance, _ = self.flows(NM_SOURCE, np.array([self.nm_level]), np.array([vout * ratio]),
-                                                 np.array([gate]), np.array([vout]), np.array([load_ohm]),
-                                                 1.0, 0.0, 0.0, 0.0)
+                                                 np.array([gate]), np.array([vout]), np.array([comp]),
+                                                 np.array([load_ohm]), 1.0, 0.0, 0.0, 0.0)
         jacobian, capacitance = jacobian[0], capacitance[0]
         # noise in series with the EA input acts as a change of e, which the gate row takes as -d_e
-        inputs = np.array([[0.0, 0.0], [0.0, 0.0], [jacobian[2, 0], 0.0], [0.0, 1.0]])
+        inputs = np.zeros((5, 3))
+        inputs[2, 0] = jacobian[2, 0]
+        inputs[3, 1] = 1.0
+        inputs[2, 2] = 1.0
         transfer = np.array([np.linalg.solve(2j * np.pi * f * capacitance - jacobian, inputs)[3]
                              for f in np.asarray(frequency, dtype=float)])
-        return transfer[:, 0], transfer[:, 1]
+        return transfer[:, 0], transfer[:, 1], transfer[:, 2]
 
     # STATIC SOLUTION
 
     def settled(self, level, load_ohm, bleed=False):
-        """VOUT where the EA's output current is zero and the pass device carries the VOUT sinks."""
+        """VOUT where the EA sinks what the buffer leaves in the gate and the pass device carries the
+        VOUT sinks."""
         block = self.pass_block
         ratio = block.divider_bottom / (block.divider_top + block.divider_bottom)
         gate = self.supply - 0.8
         vout = level / ratio
         for _ in range(60):
             offset = self.ea.offset_at(level, gate)
-            vout = (level - offset) / ratio
+            _, balance = block.buffer.settled(gate)
+            error = offset + self.ea_error(balance, level, gate)
+            vout = (level - error) / ratio
             sink = vout / load_ohm + vout / (block.divider_top + block.divider_bottom)
             if bleed:
                 sink += np.interp(vout, block.vout_grid, block.bleed)
@@ -462,6 +555,19 @@ class Regulator:
                 else:
                     high = gate
         return float(vout), float(gate)
+
+    def ea_error(self, current, common_mode, gate):
+        """Excess of e over the EA's offset at which its output sinks the given current."""
+        low, high = -0.05, 0.05
+        offset = self.ea.offset_at(common_mode, gate)
+        for _ in range(50):
+            middle = 0.5 * (low + high)
+            sink, _, _ = self.ea.sink_current(offset + middle, common_mode, gate)
+            if sink < current:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
 
     # TRANSIENT
 
@@ -479,6 +585,7 @@ class Regulator:
         fb = np.zeros(lanes)
         gate = np.full(lanes, self.supply)
         vout = np.zeros(lanes)
+        comp = np.zeros(lanes)
         bias = np.zeros(lanes)
         since_enable = np.zeros(lanes)
         if initial:
@@ -486,13 +593,14 @@ class Regulator:
             vout[:] = initial["vout"]
             gate[:] = initial["gate"]
             fb[:] = initial["vout"] * ratio
+            comp[:] = block.buffer.settled(initial["gate"])[0]
             ref[:] = self.nm_level
             bias[:] = 1.0
             since_enable[:] = 1.0
             sequencer.state[:] = NM
             sequencer.code[:] = CODES - 1
             sequencer.edges[:] = SS_EDGE + CODES * CODE_EDGES
-        out = {name: np.zeros((steps, lanes), dtype=np.float32) for name in ("vout", "iin", "gate", "ref")}
+        out = {name: np.zeros((steps, lanes), dtype=np.float32) for name in ("vout", "iin", "gate", "ref", "comp")}
         out.update({name: np.zeros((steps, lanes), dtype=np.int8) for name in ("state", "code", "bleed")})
         bias_decay = math.exp(-TIME_STEP / self.bias_time_constant)
         for step in range(steps):
@@ -510,18 +618,21 @@ class Regulator:
             bleed = sequencer.bleed
 
             source = np.where(hold, HELD_SOURCE, np.where(nm, NM_SOURCE, sequencer.code))
-            rhs, jacobian, capacitance, drain = self.flows(source, ref, fb, gate, vout, load, bias, hold, park,
-                                                           bleed * bias)
+            rhs, jacobian, capacitance, supply = self.flows(source, ref, fb, gate, vout, comp, load, bias, hold,
+                                                            park, bleed * bias)
             change = np.linalg.solve(capacitance / TIME_STEP - jacobian, rhs[..., None])[..., 0]
             ref = ref + change[:, 0]
             fb = fb + change[:, 1]
             gate = limit(gate + change[:, 2], 0.0, self.supply)
             vout = limit(vout + change[:, 3], 0.0, self.supply)
+            # the substrate junctions of xbuf_cg and xbuf_sink hold comp above the foot of its grid
+            comp = limit(comp + change[:, 4], block.buffer.comps[0], self.supply)
 
             out["vout"][step] = vout
             out["gate"][step] = gate
             out["ref"][step] = ref
-            out["iin"][step] = drain + bias * self.core_current + park * block.park_supply
+            out["comp"][step] = comp
+            out["iin"][step] = supply + bias * self.core_current + park * block.park_supply
             out["state"][step] = sequencer.state
             out["code"][step] = sequencer.code
             out["bleed"][step] = bleed

@@ -49,12 +49,34 @@ def synthetic(sink_limit=9e-6, source_limit=14e-6, switch=700.0, foot=150.0, dra
                  "bleed": np.full(len(vout_grid), 2e-4).tolist(), "clamp": (vout_grid / 40).tolist(),
                  "gate_grid": gate_grid.tolist(), "park_current": ((1.16 - gate_grid) / 3e3).tolist(),
                  "pullup_current": ((supply - gate_grid) / 1e3).tolist(), "park_gate": 1.16,
-                 "park_supply": 3e-4, "cap_gates": [0.3, 0.8, 1.4], "cgate": [15e-12] * 3,
-                 "cmiller": [12e-12] * 3, "feed_forward": 4.4e-12, "fb_capacitance": 5e-14},
+                 "park_supply": 3e-4, "cap_gates": [0.3, 0.8, 1.4], "cgate": [3e-12] * 3,
+                 "cgd": [1e-12] * 3, "feed_forward": 4.4e-12, "fb_capacitance": 5e-14,
+                 "cc": COMPENSATION, "ccomp": COMPENSATION + 0.5e-12},
+        "buffer": synthetic_buffer(supply),
         "bias": {"start_s": 0.45e-6, "bias_ok_s": 0.15e-6, "ea_bias_a": 2.5e-6},
         "noise": {"frequency": frequency.tolist(), "ea_input": np.full(51, 50e-9).tolist(),
-                  "pass_output": np.full(51, 1e-11).tolist()},
+                  "pass_output": np.full(51, 1e-11).tolist(), "gate_current": np.full(51, 1e-13).tolist()},
     }
+
+
+COMPENSATION = 12e-12
+BUFFER_CURRENT = 20e-6
+BUFFER_SLOPE = 0.035  # comp per e-fold of xbuf_cg's current
+REST_COMP = 0.25
+
+
+def synthetic_buffer(supply, source_scale=1.0):
+    """xbuf_cg exponential in comp about 0.25 V, xbuf_sink and xbuf_src flat at 20 uA."""
+    comps = np.round(np.arange(-0.5, 1.0 + 1e-9, 0.005), 6)
+    gates = np.round(np.arange(0, supply + 1e-9, 0.025), 6)
+    common_gate = BUFFER_CURRENT * np.exp((REST_COMP - comps) / BUFFER_SLOPE)
+    return {"comps": comps.tolist(), "gates": gates.tolist(),
+            "source": np.full(len(gates), source_scale * BUFFER_CURRENT).tolist(),
+            "sink": np.full(len(comps), BUFFER_CURRENT).tolist(),
+            "common_gate": np.tile(common_gate, (len(gates), 1)).tolist(),
+            "block_supply": np.full(len(gates), 15e-6).tolist(),
+            "rest_comp": REST_COMP, "rest_gate": 0.8, "gm": BUFFER_CURRENT / BUFFER_SLOPE,
+            "rest_current": BUFFER_CURRENT, "gate_balance": 0.0}
 
 
 # DAC
@@ -130,9 +152,10 @@ def test_vout_discharges_through_the_load_with_en_low():
     regulator = Regulator(synthetic(), load)
     steps = int(4e-6 / TIME_STEP)
     result = regulator.run(np.zeros((steps, 1), dtype=bool), initial={"vout": 1.2, "gate": 1.8, "nm": True})
-    # the pull-up holds the gate, so the Miller capacitor loads VOUT to ground
+    # the pull-up holds the gate and the buffer is off, so Cc in series with comp's own 0.5 pF loads VOUT
     parallel = load * 2e5 / (load + 2e5)
-    time_constant = parallel * (1e-9 + 12e-12 + 4.4e-12)
+    series = COMPENSATION * 0.5e-12 / (COMPENSATION + 0.5e-12)
+    time_constant = parallel * (1e-9 + 1e-12 + series + 4.4e-12)
     index = int(round(time_constant / TIME_STEP)) - 1
     assert result["vout"][index, 0] / 1.2 == pytest.approx(math.exp(-1), rel=0.02)
 
@@ -141,10 +164,10 @@ def test_gate_slews_at_the_ea_current_limit():
     # no pass current, so VOUT and fb stay at zero and the EA sinks its limit into the gate
     calibration = synthetic(drain_scale=0.0)
     regulator = Regulator(calibration, 2400.0)
-    steps = int(1e-6 / TIME_STEP)
+    steps = int(0.2e-6 / TIME_STEP)
     result = regulator.run(np.ones((steps, 1), dtype=bool), initial={"vout": 0.0, "gate": 1.8, "nm": True})
-    # the gate sees its own 3 pF and the 12 pF Miller capacitor to a VOUT held by 1 nF
-    assert 1.8 - result["gate"][-1, 0] == pytest.approx(9e-6 / 15e-12 * steps * TIME_STEP, rel=0.03)
+    # the gate sees only its own 3 pF, because Cc now hangs on comp, which VOUT holds still
+    assert 1.8 - result["gate"][-1, 0] == pytest.approx(9e-6 / 3e-12 * steps * TIME_STEP, rel=0.03)
 
 
 def test_ea_limits_in_both_orders():
@@ -275,7 +298,7 @@ def test_missing_or_garbled_calibration_fails():
     with pytest.raises(CalibrationError):
         Regulator(broken, 240.0)
     broken = copy.deepcopy(calibration)
-    broken["pass"]["cmiller"][1] = float("nan")
+    broken["pass"]["cgd"][1] = float("nan")
     with pytest.raises(CalibrationError):
         Regulator(broken, 240.0)
     broken = copy.deepcopy(calibration)
