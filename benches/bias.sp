@@ -1,12 +1,12 @@
 * ldo_bias start-up from EN and from a slow VIN ramp, loaded by the EA and the pass block
 
-* DEAD START FROM EN
-* The EA and the pass block sit as the sequencer holds them while bias_ok is low (SD held):
-* hold high, so the pass gate is pulled to VIN, park and bleed low, and the EA's ref at VSS.
+* DEAD START FROM EN, THEN A SHORT EN LOW
+* The EA and the pass block are held as in SD held (hold high, park, bleed and the EA's ref low).
+* EN then drops for 1 us, in which the EA's tail falls to about a tenth of final.
 vsupply supply 0 {vdd}
 rsupply supply vin 0.5
 vbias_supply vin bias_vin 0
-venable enable_drive 0 pulse(0 {vdd} 5u 2n 2n 1 2)
+venable enable_drive 0 pwl(0 0 5u 0 5.002u {vdd} 25u {vdd} 25.002u 0 26u 0 26.002u {vdd})
 renable enable_drive en 1k
 xbias bias_vin 0 en ib_ea ib_pass bias_ok ldo_bias
 vea ib_ea ea_bias 0
@@ -64,6 +64,9 @@ let ok_cross = 1e30
 let tail_at_ok = 1e30
 let ramp_ea_current = 1e30
 let ramp_ok_level = 1e30
+let reentry_en_cross = 1e30
+let reentry_ok_cross = 1e30
+let reentry_tail_at_ok = 1e30
 meas tran vin_level find v(vin) at=4u
 meas tran off_current find i(vbias_supply) at=4.9u
 meas tran ea_current find i(vea) at=20u
@@ -79,11 +82,20 @@ let half = vin_level / 2
 meas tran en_cross when v(en)=$&half rise=1
 meas tran ok_cross when v(bias_ok)=$&half rise=1
 meas tran ok_delay trig v(en) val=$&half rise=1 targ v(bias_ok) val=$&half rise=1
+meas tran reentry_en_cross when v(en)=$&half rise=2
+meas tran reentry_ok_cross when v(bias_ok)=$&half rise=2
 if ok_cross < 1e29
   meas tran tail_at_ok find tail_current at=$&ok_cross
 end
-if en_cross > 1e29 or off_current > 1e29 or ea_current > 1e29 or tail_final > 1e29 or supply_current > 1e29 or ok_delay > 1e29 or tail_at_ok > 1e29 or ramp_ea_current > 1e29 or ramp_ok_level > 1e29
+if reentry_ok_cross < 1e29
+  meas tran reentry_tail_at_ok find tail_current at=$&reentry_ok_cross
+end
+if en_cross > 1e29 or off_current > 1e29 or ea_current > 1e29 or tail_final > 1e29 or supply_current > 1e29 or ok_delay > 1e29 or tail_at_ok > 1e29 or ramp_ea_current > 1e29 or ramp_ok_level > 1e29 or reentry_en_cross > 1e29 or reentry_tail_at_ok > 1e29
   echo "error: a measure failed"
+  quit 1
+end
+if reentry_ok_cross < reentry_en_cross
+  echo "error: bias_ok rose twice from the dead start"
   quit 1
 end
 if ea_current < 0.5u or tail_final < 1u
@@ -96,6 +108,10 @@ end
 let outside = abs(tail_current - tail_final) gt 0.1 * tail_final
 let window = (time gt en_cross) and (time le 20u)
 let last_outside = vecmax(time * outside * window)
+if last_outside <= en_cross
+  echo "error: the EA's tail was never outside the band"
+  quit 1
+end
 
 * FIGURES
 let start_us = (last_outside - en_cross) * 1e6
@@ -104,6 +120,8 @@ let tail_ua = tail_final * 1e6
 let tail_at_ok_ua = tail_at_ok * 1e6
 let tail_at_ok_pct = 100 * tail_at_ok / tail_final
 let ok_after_start_us = bias_ok_us - start_us
+let reentry_ok_us = (reentry_ok_cross - reentry_en_cross) * 1e6
+let reentry_tail_at_ok_pct = 100 * reentry_tail_at_ok / tail_final
 let iout_ua = ea_current * 1e6
 let iq_ua = supply_current * 1e6
 let off_na = off_current * 1e9
@@ -115,6 +133,8 @@ echo "tail_ua = $&tail_ua"
 echo "tail_at_ok_ua = $&tail_at_ok_ua"
 echo "tail_at_ok_pct = $&tail_at_ok_pct"
 echo "ok_after_start_us = $&ok_after_start_us"
+echo "reentry_ok_us = $&reentry_ok_us"
+echo "reentry_tail_at_ok_pct = $&reentry_tail_at_ok_pct"
 echo "iout_ua = $&iout_ua"
 echo "iq_ua = $&iq_ua"
 echo "off_na = $&off_na"

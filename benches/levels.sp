@@ -12,8 +12,9 @@ cload vout 0 1n
 
 * CONTROLS
 * No clock, the sequencer's order: SD held until 0.9 us, SD waiting to 2 us, then SS in Gray
-* order with the holds of the test-mode bench (6 us for codes 0 to 3, 3 us for the rest), so that
-* both benches settle each code alike. The bleeder is on to code 7.
+* order with the bleeder on to code 7. Keep the holds equal to the test-mode bench's (6 us for
+* codes 0 to 3, 3 us after). Codes 4 to 15 are still up to 2.6 mV short of settled after 3 us
+* at ss_1v62_0c, so another hold reads another level.
 ven en_source 0 pwl(0 0 0.2u 0 0.202u {vdd})
 ren en_source en 1k
 vhold hold_source 0 pwl(0 {vdd} 0.9u {vdd} 0.902u 0)

@@ -287,3 +287,157 @@ Findings of the later work
        ``signoff run signoff/ldo_mux.toml`` (handover_step)
      - Met. Both end in SIGNOFF PASS: dac_dnl at most 0.048 LSB (ss_1v62_85c), handover
        step at ref_ea at most 6.40 mV (ff_1v98_85c).
+
+Review of the finished design
+-----------------------------
+
+The finished design was reviewed against the specification, and the plan for the work beyond it
+was then reviewed by reading and hand calculation. R34 to R37 and R40 concern the brown-out
+supervisor and the step count, which are not built yet, and R41 concerns the drawn regulator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - R24
+     - The 12 pF Miller capacitor tied the pass gate to VOUT, so above about 1 kHz the pass
+       device acted as a diode. Rejection was 14.5 dB at 100 kHz and 0 dB near 3 MHz (tt,
+       5 mA).
+     - serious
+     - Cc runs from VOUT to the source of a common-gate buffer (xbuf_cg, 20 uA, about
+       5 gm1) whose drain is the pass gate (note on cascode compensation).
+     - psrr (psrr_100k, psrr_high_band), loop (nm_phase_margin, ss_phase_margin)
+     - psrr_100k met, 36.3 dB or more. psrr_high_band missed, 3.00 dB at ss_1v62_85c,
+       after twelve recorded attempts, and pending. Phase margin 89.7 deg or more in NM
+       and 75.5 deg or more in SS.
+   * - R25
+     - A VIN step from 1.62 to 1.98 V in 1 us lifted VOUT by 94 mV (tt, 5 mA), and a dip to
+       1.2 V overshot to 1.37 V on its return.
+     - serious
+     - The compensation of R24. Brown-out re-entry comes with the supervisor.
+     - line_step (line_step) at every corner and both loads
+     - line_step met, at most 8.39 mV (ss_1v62_0c, 5 mA). The brown-out return is not built.
+   * - R26
+     - The model's one dynamic comparison, the re-entry at 0.5 mA, differed by 46.9 mV and
+       passed a 75 mV limit, looser than the rows that the model signs.
+     - serious
+     - Planned with the step count: the wake compared at both loads (R37).
+     - model bench
+     - Open. The model follows the new loop, and its rows hold (note on the model of the
+       cascode compensation). The wider comparison is not built.
+   * - R27
+     - The bias bench loaded each output with one small diode, and bias_ok rose before the
+       EA's tail was biased (tail at 90% 1.34 us after EN at ss_1v62_0c).
+     - serious
+     - The bench loads the bias with the real EA and pass block and measures the EA's tail
+       current. A replica of the tail's slew in ldo_bias holds bias_ok until the EA is
+       biased (note on the bias ready gate).
+     - bias (bias_startup)
+     - TBD
+   * - R28
+     - A 5 to 0.5 mA release overshot by 118 mV (tt), and load_step's measures had no
+       sentinel.
+     - serious
+     - The buffer of R24 lifts the gate with its full 20 uA on a release. The sentinels are
+       in. A separate fast pull-up was tried three times and is not built (note on the
+       release pull-up).
+     - load_release (load_release) at every corner
+     - Met, at most 40.0 mV (ss_1v62_85c).
+   * - R29
+     - ``make wake`` failed on a fresh clone, because it did not build the layout that it
+       simulates.
+     - serious
+     - Every target builds what it simulates, and .ci/run runs ``make wake`` from a clean
+       tree before the tests.
+     - .ci/run
+     - Met. ``make wake`` runs on a fresh clone with an empty HOME.
+   * - R30
+     - The README held no results and no views of the blocks.
+     - minor
+     - ``make datasheet`` writes one results table into the README and the datasheet from
+       the same runs, and the README gains a views table for each block.
+     - ``make datasheet``
+     - Met.
+   * - R31
+     - tools/run_crossings.py compared figures with limits.
+     - minor
+     - ``signoff run`` on benches/crossings/crossings.toml, and tools/crossings_report.py
+       writes doc/crossings.md from its report.json.
+     - ``make crossings``
+     - Met as a run. ea_headroom is missed at ff_highrc_1v62_85c by 3.04 mV and pending
+       (note on the hot crossing).
+   * - R32
+     - A held-out line step (1.8 to 1.98 to 1.62 to 1.8 V, tt, 5 mA) moved VOUT by up to
+       109 mV, and a load step during code 8 of the wake left step 8 at 0.64 LSB.
+     - minor
+     - R24 and R25.
+     - none
+     - Not rerun, so still held out.
+   * - R33
+     - Bare-label comments were 32 to 41% in spice/ and rtl/, ten notes cited a README
+       table that no longer existed, benches/loop.sp copied the top's instances, and the
+       layout plots had no scale.
+     - minor
+     - Comments rewritten as labels with the reasons beside the devices, notes cite the
+       datasheet, benches/loop.sp includes the top, and the plots gain a scale bar, a layer
+       legend and labels that do not overlap.
+     - reading
+     - Met.
+   * - R34
+     - In the 8-step and 4-step modes the bleeder would stay on in NM.
+     - serious
+     - The bleeder drops at the first visited code at or above 8, and NM clears it.
+     - wake and loop in each mode
+     - Open, with the step count.
+   * - R35
+     - The 4-step mode's 300 mV last step had no overshoot budget, and 50 degrees in NM
+       would ring by about 18%.
+     - serious
+     - nm_phase_margin at 65 degrees from 0.5 to 5 mA, and ss_phase_margin raised to 50.
+     - loop (nm_phase_margin, ss_phase_margin)
+     - Met, 89.7 deg or more in NM. The mode itself is open, with the step count.
+   * - R36
+     - A brown-out threshold near 1.62 V would hold the slow corners in reset.
+     - serious
+     - Both thresholds between 1.45 and 1.59 V as the mean plus and minus 4 sigma.
+     - ldo_bod block bench
+     - Open, with the supervisor.
+   * - R37
+     - A 10 mV waveform agreement cannot sign a 0.25 LSB DNL row.
+     - serious
+     - Each code's end level within 3 mV and each step within 0.05 LSB of the transistor
+       wake, and each model row signing its limit less the agreement.
+     - model bench
+     - Open, with the step count.
+   * - R38
+     - The last whole run took 23 minutes on 8 cores, 79 core-minutes of it in testmode.
+     - serious
+     - code_error_mismatch moves to the static levels bench, and the README records the
+       wall time on 8 cores and with JOBS=2.
+     - .ci/run, ``make test JOBS=2``
+     - TBD
+   * - R39
+     - The buffer, the supervisor and the release path would take the quiescent current
+       over 70 uA.
+     - minor
+     - An 80 uA budget at tt, under the 120 uA limit.
+     - wake (quiescent)
+     - TBD
+   * - R40
+     - The 8-step mode moves two or three control lines per step.
+     - minor
+     - Each step walks its intermediate Gray code one CLK apart.
+     - logic bench in each mode
+     - Open, with the step count.
+   * - R41
+     - The EA's gates and a 1 MOhm divider need more area than the plan held.
+     - minor
+     - 0.006 mm2 for the EA, bias and supervisor, 0.04 mm2 in all.
+     - layout of the whole regulator
+     - Open, with the drawn regulator.

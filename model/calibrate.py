@@ -15,8 +15,8 @@ EA_STEER_V = 0.3
 PASS_GATE_STEP_V = 0.01
 PASS_VOUT_STEP_V = 0.05
 CAPACITANCE_GATES = (0.3, 0.6, 0.8, 1.0, 1.2, 1.4)
-BUFFER_COMP_V = (-0.5, 1.0, 0.005)  # comp grid, from where the substrate junctions take over to common gate off
-BUFFER_GATE_STEP_V = 0.025
+BUFFER_COMP_V = (-0.5, 1.0, 0.01)  # comp grid, from where the substrate junctions take over to common gate off
+BUFFER_GATE_STEP_V = 0.05
 BUFFER_ANCHOR_GATE_V = 1.2
 BUFFER_REST_GATE_V = 0.8
 NOISE_POINTS = "dec 10 10 1meg"
@@ -295,14 +295,16 @@ def ea_noise_deck(offset, gate):
 
 # PASS DEVICE
 
-def pass_deck(supply, gate_levels, rest_comp):
+def pass_deck(supply, gate_levels, rest_comp, vbuf):
     """The pass block with comp held at its rest level, so that the capacitances of gate, comp and
-    VOUT come apart at 100 kHz."""
+    VOUT come apart at 100 kHz. vbuf is held as well, because xbuf_cg's gate capacitance would
+    otherwise carry comp's swing into it through its high-impedance diode."""
     lines = [BIAS_FED,
              "xea_mirror ib_ea ib_ea 0 0 sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3",
              "vvout vout 0 dc 1.2 ac 0",
              "vgate gate 0 dc 0.9 ac 0",
              f"vcomp xpass.comp 0 dc {rest_comp:.6f} ac 0",
+             f"vbuf_hold xpass.vbuf 0 {vbuf:.6f}",
              control_sources(("hold", "park", "bleed"), ["0"] * 3),
              "xpass vin 0 vout gate fb ib_pass hold park bleed ldo_pass",
              ".control",
@@ -471,12 +473,16 @@ def buffer_deck(supply):
                       f"dc vcomp {low} {high} {step} vgate 0 {supply} {BUFFER_GATE_STEP_V}",
                       "let into_gate = i(vgate)",
                       "let into_comp = i(vcomp)",
-                      "let block_supply = -i(vblock)",
+                      "let block_supply = i(vblock)",
                       "wrdata buffer.dat v(gate) into_gate into_comp block_supply",
+                      "destroy all",
+                      "op",
+                      "let vbuf = v(xpass.vbuf)",
+                      'echo "vbuf = $&vbuf"',
                       ".endc"])
 
 
-def read_buffer(folder, supply):
+def read_buffer(figures, folder, supply):
     """xbuf_src, xbuf_cg and xbuf_sink as three currents from the two that the sweep gives:
     into the gate, xbuf_src less xbuf_cg, and into comp, xbuf_cg less xbuf_sink. Their sum
     is xbuf_src less xbuf_sink, a function of the gate plus one of comp, and fixes both once
@@ -501,10 +507,12 @@ def read_buffer(folder, supply):
     sink = into_gate[anchor, -1] - total[anchor, :]
     source = total[:, -1] + sink[-1]
     common_gate = source[:, None] - into_gate
+    # with comp under ground and the gate high, xbuf_cg's substrate current spoils the separation
+    # by a fraction of a percent of the milliamps it then carries
     rest = float(np.median(np.abs(source)))
-    mismatch = np.max(np.abs(total - (source[:, None] - sink[None, :])))
-    if mismatch > 0.01 * rest:
-        raise SimulationError(f"buffer: xbuf_src and xbuf_sink do not separate ({mismatch:.3g} A)")
+    mismatch = np.abs(total - (source[:, None] - sink[None, :])) / (rest + np.abs(common_gate))
+    if np.max(mismatch) > 0.01:
+        raise SimulationError(f"buffer: xbuf_src and xbuf_sink do not separate ({np.max(mismatch):.3g} of the current)")
     if np.max(np.abs(common_gate[anchor:, -1])) > 0.01 * rest:
         raise SimulationError("buffer: xbuf_cg still conducts with comp at the top of its grid")
 
@@ -515,7 +523,10 @@ def read_buffer(folder, supply):
     if gm <= 0:
         raise SimulationError("buffer: xbuf_cg does not carry more as comp falls")
     supply_at_rest = np.array([np.interp(rest_comp, comps, row) for row in block_supply])
-    return {"comps": comps.tolist(), "gates": gates.tolist(),
+    if np.min(supply_at_rest - source) <= 0:
+        raise SimulationError("buffer: the block draws less from VIN than xbuf_src carries")
+    vbuf, = need(figures, ["vbuf"], "buffer")
+    return {"comps": comps.tolist(), "gates": gates.tolist(), "vbuf": vbuf,
             "source": source.tolist(), "sink": sink.tolist(), "common_gate": common_gate.tolist(),
             "block_supply": (supply_at_rest - source).tolist(),
             "rest_comp": rest_comp, "rest_gate": float(gates[rest_row]), "gm": gm,
@@ -590,11 +601,12 @@ def calibrate(runner, supply, temperature):
     figures, folder = runner.run("cal_ea", "ramp model calibration: EA transfer and input",
                                  ea_deck(supply, common_modes))
     calibration["ea"] = read_ea(figures, folder, common_modes)
-    _, folder = runner.run("cal_buffer", "ramp model calibration: current buffer", buffer_deck(supply))
-    calibration["buffer"] = read_buffer(folder, supply)
+    figures, folder = runner.run("cal_buffer", "ramp model calibration: current buffer", buffer_deck(supply))
+    calibration["buffer"] = read_buffer(figures, folder, supply)
     gates = [gate for gate in CAPACITANCE_GATES if gate < supply - 0.05]
     figures, folder = runner.run("cal_pass", "ramp model calibration: pass device and VOUT sinks",
-                                 pass_deck(supply, gates, calibration["buffer"]["rest_comp"]))
+                                 pass_deck(supply, gates, calibration["buffer"]["rest_comp"],
+                                           calibration["buffer"]["vbuf"]))
     calibration["pass"] = read_pass(figures, folder, supply, gates)
     ea = calibration["ea"]
     nm_gate = nominal_gate(calibration["pass"])

@@ -66,6 +66,27 @@ def interpolate_with_slope(x, grid, values):
     return values[index] + slope * (x - grid[index]), slope
 
 
+def log_bilinear(x, y, x_grid, y_grid, log_table):
+    """Value and slopes against x and y of a table over (y, x) interpolated bilinearly in its log,
+    held flat outside the grid."""
+    x = limit(x, x_grid[0], x_grid[-1])
+    y = limit(y, y_grid[0], y_grid[-1])
+    column = limit(np.searchsorted(x_grid, x) - 1, 0, len(x_grid) - 2)
+    row = limit(np.searchsorted(y_grid, y) - 1, 0, len(y_grid) - 2)
+    width = x_grid[column + 1] - x_grid[column]
+    height = y_grid[row + 1] - y_grid[row]
+    u = (x - x_grid[column]) / width
+    v = (y - y_grid[row]) / height
+    a = log_table[row, column]
+    b = log_table[row, column + 1]
+    c = log_table[row + 1, column]
+    d = log_table[row + 1, column + 1]
+    value = np.exp((1 - u) * (1 - v) * a + u * (1 - v) * b + (1 - u) * v * c + u * v * d)
+    d_x = value * ((1 - v) * (b - a) + v * (d - c)) / width
+    d_y = value * ((1 - u) * (c - a) + u * (d - b)) / height
+    return value, d_x, d_y
+
+
 # DAC
 
 def dac_network(x_units, y_units, segment_switch, foot, source, reference=0.6):
@@ -246,22 +267,7 @@ class PassDevice:
 
     def current(self, gate, vout):
         """Drain current and its slopes against gate and VOUT."""
-        gate = limit(gate, self.gates[0], self.gates[-1])
-        vout = limit(vout, self.vouts[0], self.vouts[-1])
-        column = limit(np.searchsorted(self.gates, gate) - 1, 0, len(self.gates) - 2)
-        row = limit(np.searchsorted(self.vouts, vout) - 1, 0, len(self.vouts) - 2)
-        width = self.gates[column + 1] - self.gates[column]
-        height = self.vouts[row + 1] - self.vouts[row]
-        u = (gate - self.gates[column]) / width
-        v = (vout - self.vouts[row]) / height
-        a = self.log_current[row, column]
-        b = self.log_current[row, column + 1]
-        c = self.log_current[row + 1, column]
-        d = self.log_current[row + 1, column + 1]
-        log_value = (1 - u) * (1 - v) * a + u * (1 - v) * b + (1 - u) * v * c + u * v * d
-        value = np.exp(log_value)
-        d_gate = value * ((1 - v) * (b - a) + v * (d - c)) / width
-        d_vout = value * ((1 - u) * (c - a) + u * (d - b)) / height
+        value, d_gate, d_vout = log_bilinear(gate, vout, self.gates, self.vouts, self.log_current)
         return value - self.FLOOR, d_gate, d_vout
 
 
@@ -312,7 +318,10 @@ class PassBlock:
 
 class CurrentBuffer:
     """The common-gate buffer between comp and the gate: xbuf_src into the gate over the gate,
-    xbuf_sink out of comp over comp, and xbuf_cg from the gate into comp over both."""
+    xbuf_sink out of comp over comp, and xbuf_cg from the gate into comp over both. xbuf_cg runs
+    in weak inversion, so it is interpolated in log current as the pass device is."""
+
+    FLOOR = 1e-12
 
     def __init__(self, calibration):
         self.comps = rising(table(calibration, "buffer", "comps"), "buffer comp grid")
@@ -326,28 +335,17 @@ class CurrentBuffer:
                 or self.sink.shape != self.comps.shape
                 or self.common_gate.shape != (len(self.gates), len(self.comps))):
             raise CalibrationError("buffer tables do not match their grids")
+        # the reverse current of xbuf_cg with the gate under comp is left out, because the EA
+        # cannot pull the gate that far
+        self.log_common_gate = np.log(np.maximum(self.common_gate, 0.0) + self.FLOOR)
         rest_sink = np.interp(self.rest_comp, self.comps, self.sink)
         if not self.comps[0] < self.rest_comp < self.comps[-1] or rest_sink <= 0:
             raise CalibrationError("buffer has no rest inside its comp grid")
 
     def common_gate_current(self, comp, gate):
-        """xbuf_cg's drain current, bilinear in comp and gate, and its slopes against each."""
-        comp = limit(comp, self.comps[0], self.comps[-1])
-        gate = limit(gate, self.gates[0], self.gates[-1])
-        row = limit(np.searchsorted(self.gates, gate) - 1, 0, len(self.gates) - 2)
-        column = limit(np.searchsorted(self.comps, comp) - 1, 0, len(self.comps) - 2)
-        height = self.gates[row + 1] - self.gates[row]
-        width = self.comps[column + 1] - self.comps[column]
-        u = (comp - self.comps[column]) / width
-        v = (gate - self.gates[row]) / height
-        a = self.common_gate[row, column]
-        b = self.common_gate[row, column + 1]
-        c = self.common_gate[row + 1, column]
-        d = self.common_gate[row + 1, column + 1]
-        value = (1 - u) * (1 - v) * a + u * (1 - v) * b + (1 - u) * v * c + u * v * d
-        d_comp = ((1 - v) * (b - a) + v * (d - c)) / width
-        d_gate = ((1 - u) * (c - a) + u * (d - b)) / height
-        return value, d_comp, d_gate
+        """xbuf_cg's drain current and its slopes against comp and gate."""
+        value, d_comp, d_gate = log_bilinear(comp, gate, self.comps, self.gates, self.log_common_gate)
+        return value - self.FLOOR, d_comp, d_gate
 
     def gm(self, comp, gate):
         return -self.common_gate_current(comp, gate)[1]

@@ -14,9 +14,7 @@ xea VIN VSS ref_ea fb_ea gate ib_ea ldo_ea
 xpass VIN VSS VOUT gate fb_divider ib_pass hold park bleed ldo_pass
 
 * WIRE LOADS
-* Estimated at 0.15 fF/um for the route lengths of the floorplan, with the DAC and mux
-* beside the EA and the pass device on the far side of the core. The pass gate route
-* is counted inside ldo_pass.
+* 0.15 fF/um of route
 cw_dac dac_out VSS 15f
 cw_ref ref_ea VSS 30f
 cw_fb fb_ea VSS 30f

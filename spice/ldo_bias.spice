@@ -4,20 +4,20 @@
 * ENABLE
 xen_inv_p en_b EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xen_inv_n en_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* clamps hold every branch off while EN is low
+* off clamps while EN is low
 xpbias_off pbias EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnbias_off nbias en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlevel_off level en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CORE
-* lvt diode near 0.75 V leaves headroom at 1.62 V and 0 C
+* lvt diode for headroom
 xm4 pbias pbias VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm3 nbias pbias VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak inversion, 0.25 uA a finger
+* weak inversion, 0.25 uA/finger
 xm1 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * K = 8 sets 0.5 uA = n UT ln(8) / R
 xm2 pbias nbias m2_source VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
-* 8 units of about 18 kOhm
+* 8 units, about 18 kOhm
 xrcore1 m2_source core_r1 VSS sky130_fd_pr__res_high_po w=0.35 l=17.1
 xrcore2 core_r1 core_r2 VSS sky130_fd_pr__res_high_po w=0.35 l=17.1
 xrcore3 core_r2 core_r3 VSS sky130_fd_pr__res_high_po w=0.35 l=17.1
@@ -28,11 +28,11 @@ xrcore7 core_r6 core_r7 VSS sky130_fd_pr__res_high_po w=0.35 l=17.1
 xrcore8 core_r7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=17.1
 
 * START-UP
-* L = 16 limits the kick to about 2 uA
+* L 16, kick about 2 uA
 xstart pbias kick nbias VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SENSE
-* one finger of M1 copies half the core current
+* half the core current
 xsense_copy sense_gate nbias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * standard threshold leaks less than the sink while VIN is low
 xsense_diode sense_gate sense_gate VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -57,18 +57,18 @@ xrsense15 sense_r14 sense_r15 VSS sky130_fd_pr__res_high_po w=0.35 l=17.1
 xrsense16 sense_r15 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=17.1
 
 * EA READY
-* Inside the EA, half of ib_ea pulls the tail's gate down across 300 um2 or more of PMOS gate,
-* so the tail settles about 0.6 us after the ib_ea line at ss_1v62_0c. This replica slews the
-* same way but more slowly, and bias_ok waits for it.
-xready_bias replica_gate ib_ea VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate on the ib_ea line, so it copies the current that reached the EA's mirrors, an eighth of ib_ea
-xready_diode replica_gate replica_gate VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as the EA's tail reference diode
-xready_cap VIN replica_gate VIN VIN sky130_fd_pr__pfet_01v8 w=100 l=2 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ PMOS gate like the EA's tail, over twice its area per unit of current, for margin at ff_1v98_85c
+* This replica of the EA's tail slews 1.7 times slower than the tail, and bias_ok waits for it.
+* It is pulled to VIN while EN is low, so that a short EN low pulse restarts it as well.
+xready_bias replica_gate ib_ea VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ eighth of the ib diode
+xready_diode replica_gate replica_gate VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail diode density
+xready_cap VIN replica_gate VIN VIN sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5 $ 1.7 x the tail's area per current
 xready_copy ready replica_gate VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stands for the tail
-xready_sink ready ib_ea VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xready_bias, so ready trips at half of the copy's final current
-xready_off ready en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds ready low while EN is low
+xready_sink ready ib_ea VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xready_bias
+xready_reset replica_gate EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ replica reset
+xready_off ready en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size
 
 * LOGIC
-* L = 1 on the level and ready inputs keeps leakage low while they sit near VIN
+* L 1 inputs for low leakage
 xkick_p1 kick_stack en_b VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xkick_p2 kick level kick_stack VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkick_n1 kick level VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

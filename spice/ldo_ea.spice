@@ -2,36 +2,31 @@
 .subckt ldo_ea VIN VSS ref fb out ib
 
 * BIAS
-* Every NMOS mirror from ib is at L 3 so that it matches the folding sinks.
-xmn_ib ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 $ four 6/3 fingers carry the 2.5 uA reference
-xmn_bp vbp ib VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ half the reference for the PMOS side
+xmn_ib ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=3 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 $ 2.5 uA reference
+xmn_bp vbp ib VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ half the reference
 xmp_bp vbp vbp VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ tail reference, 1.25 uA
-xmp_cn vcn vbp VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ feeds the NMOS cascode bias
-xmn_cn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=4 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ weak device, puts the folding nodes near 0.11 V
-xmn_cp vcp ib VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ 1.25 uA into the PMOS cascode bias
-xmp_cp vcp vcp VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ narrow, so the load mirror keeps 4 UT at ss_1v62_0c
+xmp_cn vcn vbp VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ NMOS cascode bias
+xmn_cn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=4 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ folding nodes near 0.11 V
+xmn_cp vcp ib VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ PMOS cascode bias
+xmp_cp vcp vcp VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ narrow for mirror headroom
 
 * INPUT PAIR
-* The pair sits in its own n-well tied to tail, so it has no body effect. It is a standard-threshold
-* device, because an lvt pair leaves the folding nodes no saturation below 0.15 V of common mode.
-* The pair is kept at 60 um2 because its gate capacitance to tail drags the 450 to 600 kOhm Y taps
-* along with fb, which costs the SS loop phase on codes 1 and 9. A larger pair fell under 46 degrees.
-xmp_tail tail vbp VIN VIN sky130_fd_pr__pfet_01v8 w=128 l=2 nf=16 ad=37.12 as=37.12 pd=265.3 ps=265.3 $ 10 uA, enough gm1/Cc for each code to settle within its 1.25 us
-xmp_ref fold_r ref tail tail sky130_fd_pr__pfet_01v8 w=168 l=0.35 nf=24 ad=48.72 as=48.72 pd=349.9 ps=349.9 $ wide and short, so tail sits low enough for 4 UT across xmp_tail in NM at ss_1v62_0c
+* The pair's n-well is tied to tail. Its gate area is kept near 60 um2 because the gate
+* capacitance to tail loads the Y taps, which costs SS loop phase on codes 1 and 9.
+xmp_tail tail vbp VIN VIN sky130_fd_pr__pfet_01v8 w=128 l=2 nf=16 ad=37.12 as=37.12 pd=265.3 ps=265.3 $ 10 uA for gm1
+xmp_ref fold_r ref tail tail sky130_fd_pr__pfet_01v8 w=168 l=0.35 nf=24 ad=48.72 as=48.72 pd=349.9 ps=349.9 $ short for tail headroom
 xmp_fb fold_f fb tail tail sky130_fd_pr__pfet_01v8 w=168 l=0.35 nf=24 ad=48.72 as=48.72 pd=349.9 ps=349.9 $ matches xmp_ref
 
 * FOLDING SINKS AND CASCODES
-* Each sink carries the whole tail current, so the output drives it both ways.
-xmn_sr fold_r ib VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=3 nf=16 ad=27.84 as=27.84 pd=201.3 ps=201.3 $ 10 uA; its gm is twice gm1, so area is spent here for offset
+xmn_sr fold_r ib VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=3 nf=16 ad=27.84 as=27.84 pd=201.3 ps=201.3 $ area for offset
 xmn_sf fold_f ib VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=3 nf=16 ad=27.84 as=27.84 pd=201.3 ps=201.3 $ matches xmn_sr
-xmn_cr out vcn fold_r VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, so the folding node pole stays high
+xmn_cr out vcn fold_r VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, folding pole stays high
 xmn_cf mir vcn fold_f VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn_cr
 
 * CASCODE MIRROR LOAD
-* All four run in weak inversion so that the stack needs little more than 8 UT at the
-* top of the output range.
-xmp_mf load_f mir VIN VIN sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=46.4 as=46.4 pd=324.6 ps=324.6 $ L 2 for offset; at L 3 the mirror node pole slowed each code
+* Weak inversion keeps the stack near 8 UT at the top of the output range.
+xmp_mf load_f mir VIN VIN sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=46.4 as=46.4 pd=324.6 ps=324.6 $ L 2 for offset
 xmp_mr load_r mir VIN VIN sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=46.4 as=46.4 pd=324.6 ps=324.6 $ matches xmp_mf
-xmp_cf mir vcp load_f VIN sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3 $ its mismatch hardly reaches the output
+xmp_cf mir vcp load_f VIN sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3 $ cascode
 xmp_cr out vcp load_r VIN sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3 $ matches xmp_cf
 .ends

@@ -2,9 +2,8 @@
 .subckt ldo_pass VIN VSS VOUT gate fb ib hold park bleed
 
 * PASS DEVICE
-* L 0.18 rather than 0.15, because the shorter device leaks more at ff_1v98_85c than the
-* SS bleeder can take with the gate near VIN.
-xpass1 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8 $ eight instances carry 5.1 mA at 0.42 V dropout with the gate at 0.6 V or more at both slow corners
+* L is 0.18 because the 0.15 device leaks more at ff_1v98_85c than the bleeder takes.
+xpass1 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8 $ 5.1 mA at 0.42 V dropout, both slow corners
 xpass2 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
 xpass3 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
 xpass4 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
@@ -12,19 +11,19 @@ xpass5 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=
 xpass6 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
 xpass7 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
 xpass8 VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8
-cw_gate gate VSS 60f $ gate route across the array, about 400 um of metal 2
+cw_gate gate VSS 60f $ 400 um gate route
 
 * COMPENSATION CAPACITOR
-xcc1 comp VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 12 pF in four 3 pF plates sets the crossover with gm1, bottom plate on VOUT
+xcc1 comp VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 12 pF, crossover with gm1
 xcc2 comp VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 xcc3 comp VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 xcc4 comp VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 
 * CURRENT BUFFER
-xbuf_cg gate vbuf comp VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3 $ weak inversion at 20 uA for gm of four gm1
+xbuf_cg gate vbuf comp VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3 $ gm about 5 gm1
 xbuf_sink comp ib VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=3 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ 20 uA
-xbuf_src bufs rep_top VIN VIN sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ returns the buffer current to the gate
-xbuf_cas gate vbc bufs VIN sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ weak inversion keeps the gate's top near VIN - 0.3 V
+xbuf_src bufs rep_top VIN VIN sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ returns the buffer current
+xbuf_cas gate vbc bufs VIN sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ weak inversion for headroom
 
 * BUFFER REPLICA
 xrep_cg rep_top vbuf rep_x VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ half of xbuf_cg
@@ -34,16 +33,16 @@ xrep_pd rep_mid rep_top VIN VIN sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=11.6 as
 
 * BUFFER BIAS
 xbuf_bcn vbc ib VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=3 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 2.5 uA
-xbuf_bcd vbc vbc VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, so xbuf_src keeps 0.25 V
-xbuf_vbp vbuf vbc VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies xbuf_bcd, so the buffer bias cannot rest at zero current
-xbuf_vbd vbuf vbuf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion puts comp near 0.25 V
+xbuf_bcd vbc vbc VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, xbuf_src keeps 0.25 V
+xbuf_vbp vbuf vbc VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies xbuf_bcd
+xbuf_vbd vbuf vbuf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets comp near 0.25 V
 
 * FEED-FORWARD CAPACITOR
-xcff VOUT fb sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pF across the upper leg adds phase lead in SS, where the Y taps feed the EA
+xcff VOUT fb sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pF phase lead
 
 * FEEDBACK DIVIDER
-* 25 kOhm units, listed in drawing order with the upper and lower strings interleaved
-xrtop1 VOUT divider_top1 VSS sky130_fd_pr__res_high_po w=1.41 l=107.2 $ 1.41 um wide for matching; 200 kOhm in all keeps the divider at 6 uA
+* interleaved in drawing order
+xrtop1 VOUT divider_top1 VSS sky130_fd_pr__res_high_po w=1.41 l=107.2 $ 25 kOhm units, 6 uA
 xrbot1 fb divider_bot1 VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
 xrtop2 divider_top1 divider_top2 VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
 xrbot2 divider_bot1 divider_bot2 VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
@@ -53,33 +52,33 @@ xrtop4 divider_top3 fb VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
 xrbot4 divider_bot3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
 
 * CONTROL INVERTERS
-xhold_p hold_bar hold VIN VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ minimum drive, each inverter drives two gates
+xhold_p hold_bar hold VIN VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ minimum drive
 xhold_n hold_bar hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
 xpark_p park_bar park VIN VIN sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpark_n park_bar park VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
 
 * GATE PULL-UP
-xpullup1 pullup_mid hold_bar VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ with xpullup2, about 1 kOhm, pulls the gate to VIN in a few ns
-xpullup2 gate park pullup_mid VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ opens while parked, so the pull-up acts only while SD is held
+xpullup1 pullup_mid hold_bar VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ about 1 kOhm with xpullup2
+xpullup2 gate park pullup_mid VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ opens while parked
 
 * BIAS MIRROR
-xbias ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 0.6, so the bleeder keeps its current down to 0.1 V on VOUT
+xbias ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 0.6 for low VOUT
 
 * PARK
-* While SD waits, the replica parks the gate near the current that code 0 needs (about
-* 0.3 mA at tt) into the VOUT clamp, and xpark_shift holds it about 50 mV below the pass gate.
-xpark_switch park_source park_bar VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ switched at the source, because a gate switch has too little drive at ss_1v62_0c
+* While SD waits, the replica sets the gate near the current that code 0 needs (about 0.3 mA
+* at tt) into the VOUT clamp.
+xpark_switch park_source park_bar VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ switched at the source
 xreplica gate park_bottom park_source VIN sky130_fd_pr__pfet_01v8 w=288 l=0.18 nf=72 ad=83.52 as=83.52 pd=617.8 ps=617.8 $ same as one pass instance
-xpark_shift gate park_bottom VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ about 2.1 kOhm sets the park current above the conduction edge
-xpark_sink_switch park_bottom park park_sink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps 0.5 V or more of headroom for the sink
+xpark_shift gate park_bottom VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ 2.1 kOhm, above conduction edge
+xpark_sink_switch park_bottom park park_sink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the sink headroom
 xpark_sink park_sink ib VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.6 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ 10 x ib
 
 * VOUT CLAMP
-xclamp VOUT park VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ on with the park; about 40 Ohm holds VOUT under 20 mV and empties a charged decap before SS
+xclamp VOUT park VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ about 40 Ohm on
 
 * BLEEDER
-* On codes 0 to 7 only, where the pass device carries little load current.
-xbleed_switch VOUT bleed bleed_sink VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=6.96 as=6.96 pd=50.6 ps=50.6 $ drop under 10 mV at 200 uA
-xbleed_sink bleed_sink ib VSS VSS sky130_fd_pr__nfet_01v8 w=384 l=0.6 nf=96 ad=111.36 as=111.36 pd=823.6 ps=823.6 $ 96 x ib, 200 uA near 0.1 V, which keeps the SS loop at code 0 and 0.5 mA over 45 degrees
+* codes 0 to 7 only
+xbleed_switch VOUT bleed bleed_sink VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=6.96 as=6.96 pd=50.6 ps=50.6 $ drop under 10 mV
+xbleed_sink bleed_sink ib VSS VSS sky130_fd_pr__nfet_01v8 w=384 l=0.6 nf=96 ad=111.36 as=111.36 pd=823.6 ps=823.6 $ 96 x ib, 200 uA
 
 .ends ldo_pass

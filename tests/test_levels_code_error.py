@@ -76,6 +76,15 @@ def test_one_code_off():
     assert result["vout_6_v"] == pytest.approx(0.529, abs=1e-5)
 
 
+def test_one_code_low():
+    levels = ideal_levels()
+    levels[9] -= 0.004
+    result = figures.levels_figures(levels_run(levels), SUPPLY)
+    assert result["code_error_mv"] == pytest.approx(4.0, abs=0.01)
+    assert result["vout_9_v"] == pytest.approx(0.746, abs=1e-5)
+    assert result["vout_8_v"] == pytest.approx(0.675, abs=1e-5)
+
+
 def test_worst_of_low_and_high_both_orders():
     for first, second in ((3, 12), (12, 3)):
         for low, high in ((0.007, 0.003), (0.003, 0.007)):
@@ -84,6 +93,14 @@ def test_worst_of_low_and_high_both_orders():
             levels[second] += high
             result = figures.levels_figures(levels_run(levels), SUPPLY)
             assert result["code_error_mv"] == pytest.approx(7.0, abs=0.01)
+
+
+def test_dnl_beside_code_error():
+    levels = ideal_levels()
+    levels[8:] += LSB / 2
+    result = figures.levels_figures(levels_run(levels), SUPPLY)
+    assert result["dnl_lsb"] == pytest.approx(1.5 / (15.5 / 15) - 1, abs=1e-3)
+    assert result["code_error_mv"] == pytest.approx(37.5, abs=0.01)
 
 
 def test_level_read_at_the_end_of_each_code():
@@ -121,6 +138,25 @@ def test_missing_table_fails(tmp_path):
     run = run_script(tmp_path)
     assert run.returncode != 0
     assert run.stdout == ""
+
+
+def test_missing_column_fails(tmp_path):
+    table = levels_run(ideal_levels())
+    names = [name for name in figures.LEVELS_COLUMNS if name != "v(park)"]
+    with open(tmp_path / "levels.dat", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    run = run_script(tmp_path)
+    assert run.returncode != 0
+    assert run.stdout == ""
+
+
+def test_ramp_never_released_fails():
+    table = levels_run(ideal_levels())
+    table["v(park)"] = np.full_like(table["time"], SUPPLY)
+    with pytest.raises(figures.MeasureError):
+        figures.levels_figures(table, SUPPLY)
 
 
 def test_missing_code_fails():

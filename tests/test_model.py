@@ -9,8 +9,9 @@ import pytest
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model import bench, ldo_model  # noqa: E402
-from model.calibrate import (STEP_PERIOD_S, STEP_START_S, corner_frequency, solve_divider,  # noqa: E402
-                             step_time_constants, zero_crossing)  # noqa: E402
+from model.calibrate import (BUFFER_COMP_V, BUFFER_GATE_STEP_V, STEP_PERIOD_S, STEP_START_S,  # noqa: E402
+                             corner_frequency, read_buffer, solve_divider, step_time_constants,  # noqa: E402
+                             zero_crossing)  # noqa: E402
 from model.ldo_model import CODES, LSB, TIME_STEP, CalibrationError, Regulator  # noqa: E402
 from model.spice import SimulationError, parse_figures, read_columns  # noqa: E402
 
@@ -184,6 +185,133 @@ def test_settled_vout_follows_the_offset():
     regulator = Regulator(calibration, 240.0)
     vout, _ = regulator.settled(regulator.code_level[7], 240.0)
     assert vout == pytest.approx(2 * (regulator.code_level[7] - 2e-3), abs=2e-5)
+
+
+# CURRENT BUFFER
+
+def vout_to_gate(regulator, frequency):
+    """Current into a held gate per volt on a driven VOUT, through the model's node equations."""
+    comp, _ = regulator.pass_block.buffer.settled(0.9)
+    _, jacobian, capacitance, _ = regulator.flows(ldo_model.NM_SOURCE, np.array([0.6]), np.array([0.6]),
+                                                  np.array([0.9]), np.array([1.2]), np.array([comp]),
+                                                  np.array([240.0]), 1.0, 0.0, 0.0, 0.0)
+    admittance = 2j * np.pi * frequency * capacitance[0] - jacobian[0]
+    comp_voltage = -admittance[4, 3] / admittance[4, 4]
+    return -(admittance[2, 3] + admittance[2, 4] * comp_voltage)
+
+
+def test_buffer_returns_the_cc_current_into_the_gate():
+    regulator = Regulator(synthetic(), 240.0)
+    gm = BUFFER_CURRENT / BUFFER_SLOPE
+    comp_capacitance = COMPENSATION + 0.5e-12
+    # a rising VOUT pushes Cc's current through xbuf_cg into the gate, plus the pass device's own 1 pF
+    low = vout_to_gate(regulator, 1e3)
+    assert low.imag / (2 * np.pi * 1e3) == pytest.approx(COMPENSATION + 1e-12, rel=1e-3)
+    # above the buffer's pole at gm / C_comp only the pass device's own gate to VOUT remains
+    pole = gm / (2 * np.pi * comp_capacitance)
+    at_pole = vout_to_gate(regulator, pole) - 2j * np.pi * pole * 1e-12
+    assert abs(at_pole) == pytest.approx(2 * np.pi * pole * COMPENSATION / math.sqrt(2), rel=0.01)
+    assert vout_to_gate(regulator, 100 * pole).imag / (2 * np.pi * 100 * pole) == pytest.approx(1e-12, rel=0.02)
+
+
+def test_buffer_rests_where_the_common_gate_carries_the_sink():
+    buffer = ldo_model.CurrentBuffer(synthetic())
+    comp, balance = buffer.settled(0.9)
+    assert comp == pytest.approx(REST_COMP, abs=1e-4)
+    assert balance == pytest.approx(0.0, abs=1e-9)
+    assert buffer.gm(np.array(comp), np.array(0.9)) == pytest.approx(BUFFER_CURRENT / BUFFER_SLOPE, rel=0.01)
+
+
+def test_buffer_imbalance_moves_the_settled_vout():
+    # xbuf_src 1 uA over xbuf_cg: the EA must sink it, so fb and VOUT settle lower
+    calibration = synthetic()
+    calibration["buffer"] = synthetic_buffer(1.8, source_scale=1.05)
+    regulator = Regulator(calibration, 240.0)
+    vout, _ = regulator.settled(regulator.code_level[7], 240.0)
+    error = 9e-6 / 80e-6 * math.atanh(1e-6 / 9e-6)
+    assert vout == pytest.approx(2 * (regulator.code_level[7] - error), abs=5e-5)
+
+
+def test_gate_noise_current_is_seen_over_the_ea_gm():
+    calibration = synthetic()
+    calibration["noise"]["ea_input"] = np.zeros(51).tolist()
+    calibration["noise"]["gate_current"] = np.full(51, 4e-12).tolist()
+    regulator = Regulator(calibration, 240.0)
+    _, density = bench.output_noise(regulator, calibration, 240.0)
+    divider = math.sqrt(4 * ldo_model.BOLTZMANN * 300.15 * 5e4)
+    assert density[0] == pytest.approx(2 * math.hypot(4e-12 / 80e-6, divider), rel=0.05)
+
+
+def buffer_sweep(tmp_path, cross=0.0):
+    """buffer.dat of a buffer with known currents, as the calibration deck writes it."""
+    low, high, step = BUFFER_COMP_V
+    comps = np.round(np.arange(low, high + step / 2, step), 6)
+    gates = np.round(np.arange(0, 1.8 + BUFFER_GATE_STEP_V / 2, BUFFER_GATE_STEP_V), 6)
+    source = 22e-6 * np.minimum((1.8 - gates) / 0.2, 1.0)
+    sink = 23e-6 * np.minimum(np.maximum(comps, 0.0) / 0.1, 1.0) + 1e-3 * np.maximum(-0.4 - comps, 0.0)
+    common_gate = 22e-6 * np.exp((0.26 - comps[None, :]) / 0.035) * np.tanh(np.maximum(gates[:, None] - comps, 0) / 0.05)
+    common_gate = np.minimum(common_gate, 2e-3)
+    rows = []
+    for row, gate in enumerate(gates):
+        for column, comp in enumerate(comps):
+            into_gate = source[row] - common_gate[row, column] + cross * comp * gate
+            into_comp = common_gate[row, column] - sink[column]
+            rows.append((comp, gate, into_gate, into_comp, source[row] + 15e-6))
+    np.savetxt(tmp_path / "buffer.dat", np.array(rows))
+    return source, sink, common_gate
+
+
+def test_buffer_calibration_separates_the_three_currents(tmp_path):
+    source, sink, common_gate = buffer_sweep(tmp_path)
+    found = read_buffer({"vbuf": 0.88}, str(tmp_path), 1.8)
+    assert np.allclose(found["source"], source, atol=1e-10)
+    assert np.allclose(found["sink"], sink, atol=1e-10)
+    assert np.allclose(found["common_gate"], common_gate, atol=1e-10)
+    assert np.allclose(found["block_supply"], 15e-6, atol=1e-10)
+    # at the rest xbuf_cg carries 23 uA, so comp sits 35 mV ln(22/23) above 0.26 V
+    assert found["rest_comp"] == pytest.approx(0.26 - 0.035 * math.log(23 / 22), abs=1e-3)
+    assert found["gm"] == pytest.approx(23e-6 / 0.035, rel=0.03)
+    assert found["gate_balance"] == pytest.approx(-1e-6, abs=1e-8)
+
+
+def test_buffer_calibration_fails_on_bad_sweeps(tmp_path):
+    buffer_sweep(tmp_path, cross=1e-5)
+    with pytest.raises(SimulationError):
+        read_buffer({"vbuf": 0.88}, str(tmp_path), 1.8)
+    buffer_sweep(tmp_path)
+    rows = np.loadtxt(tmp_path / "buffer.dat")
+    np.savetxt(tmp_path / "buffer.dat", rows[:-7])
+    with pytest.raises(SimulationError):
+        read_buffer({"vbuf": 0.88}, str(tmp_path), 1.8)
+    buffer_sweep(tmp_path)
+    rows = np.loadtxt(tmp_path / "buffer.dat")
+    rows[:, 4] *= -1
+    np.savetxt(tmp_path / "buffer.dat", rows)
+    with pytest.raises(SimulationError):
+        read_buffer({"vbuf": 0.88}, str(tmp_path), 1.8)
+    (tmp_path / "buffer.dat").unlink()
+    with pytest.raises(SimulationError):
+        read_buffer({"vbuf": 0.88}, str(tmp_path), 1.8)
+
+
+def test_missing_or_garbled_buffer_calibration_fails():
+    calibration = synthetic()
+    for change in (lambda c: c.pop("buffer"),
+                   lambda c: c["buffer"].pop("common_gate"),
+                   lambda c: c["buffer"]["common_gate"].pop(),
+                   lambda c: c["buffer"].update(rest_comp=2.0),
+                   lambda c: c["buffer"]["sink"].__setitem__(3, "off"),
+                   lambda c: c["pass"].update(cc=-12e-12),
+                   lambda c: c["pass"].update(ccomp=6e-12),
+                   lambda c: c["pass"].pop("cgd")):
+        broken = copy.deepcopy(calibration)
+        change(broken)
+        with pytest.raises(CalibrationError):
+            Regulator(broken, 240.0)
+    broken = copy.deepcopy(calibration)
+    broken["noise"].pop("gate_current")
+    with pytest.raises(CalibrationError):
+        bench.output_noise(Regulator(broken, 240.0), broken, 240.0)
 
 
 # SEQUENCER
