@@ -83,16 +83,19 @@ while state < 5
   op
   let vout_op = v(vout)
   echo "$vout_name = $&vout_op"
+  * NM small-signal parameters
   if state = 0
     let gm_pass = 8 * @m.xdut.xpass.xpass1.msky130_fd_pr__pfet_01v8[gm]
     let c_gate = 8 * @m.xdut.xpass.xpass1.msky130_fd_pr__pfet_01v8[cgg] + 60f
     let gm_pass_ms = gm_pass * 1e3
     let c_gate_pf = c_gate * 1e12
     let gm_buffer_us = @m.xdut.xpass.xbuf_cg.msky130_fd_pr__nfet_01v8[gm] * 1e6
+    let buffer_ua = @m.xdut.xpass.xbuf_cg.msky130_fd_pr__nfet_01v8[id] * 1e6
     let gm_pair_us = @m.xdut.xea.xmp_fb.msky130_fd_pr__pfet_01v8[gm] * 1e6
     echo "gm_pass_ms = $&gm_pass_ms"
     echo "c_gate_pf = $&c_gate_pf"
     echo "gm_buffer_us = $&gm_buffer_us"
+    echo "buffer_ua = $&buffer_ua"
     echo "gm_pair_us = $&gm_pair_us"
   end
   alter vinject acmag = 1

@@ -310,12 +310,13 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
        device acted as a diode. Rejection was 14.5 dB at 100 kHz and 0 dB near 3 MHz (tt,
        5 mA).
      - serious
-     - Cc runs from VOUT to the source of a common-gate buffer (xbuf_cg, 20 uA, about
-       5 gm1) whose drain is the pass gate (note on cascode compensation).
-     - psrr (psrr_100k, psrr_high_band), loop (nm_phase_margin, ss_phase_margin)
-     - psrr_100k met, 36.3 dB or more. psrr_high_band missed, 3.00 dB at ss_1v62_85c,
-       after twelve recorded attempts, and pending. Phase margin 89.7 deg or more in NM
-       and 75.5 deg or more in SS.
+     - Cc runs from VOUT to the source of a common-gate buffer (xbuf_cg, 16 to 22 uA,
+       4.1 to 5.5 gm1) whose drain is the pass gate. A 5 pF capacitor holds the buffer's
+       gate bias, and its sinks are degenerated against their noise (note on cascode
+       compensation).
+     - psrr (psrr_100k, psrr_high_band), loop (nm_phase_margin, ss_phase_margin), noise
+       (output_noise)
+     - TBD
    * - R25
      - A VIN step from 1.62 to 1.98 V in 1 us lifted VOUT by 94 mV (tt, 5 mA), and a dip to
        1.2 V overshot to 1.37 V on its return.

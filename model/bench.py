@@ -102,7 +102,11 @@ def reentry_waveform(regulator, table):
     time = table["time"]
     drop = figures_module.first_crossing(time, table["v(en)"], supply / 2, rising=False)
     back = figures_module.first_crossing(time, table["v(en)"], supply / 2, rising=True, after=drop)
-    start = math.floor(13e-6 / CLOCK_PERIOD) * CLOCK_PERIOD
+    # The bench's sequencer outputs switch a few ns after CLK, behind its bridges, and the park clamp
+    # empties VOUT by several mV per ns. The model's CLK edges are moved to where the bench's hold
+    # is released.
+    release = figures_module.first_crossing(time, table["v(hold)"], supply / 2, rising=False, after=back)
+    start = math.floor(13e-6 / CLOCK_PERIOD) * CLOCK_PERIOD + release % CLOCK_PERIOD
     steps = int(round((time[-1] - start) / TIME_STEP))
     model_time = start + TIME_STEP * np.arange(1, steps + 1)
     enable = ~((model_time >= drop) & (model_time < back))

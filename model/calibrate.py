@@ -2,6 +2,7 @@ import os
 
 import numpy as np
 
+from model.ldo_model import CLOCK_PERIOD
 from model.spice import SimulationError, need, read_columns
 
 CODES = 16
@@ -20,6 +21,12 @@ BUFFER_GATE_STEP_V = 0.05
 BUFFER_ANCHOR_GATE_V = 1.2
 BUFFER_REST_GATE_V = 0.8
 NOISE_POINTS = "dec 10 10 1meg"
+BIAS_OFF_S = (0.1e-6, 0.3e-6, 1e-6, 3e-6, 10e-6, 30e-6)  # EN low times, up to the longest of the gating runs
+BIAS_BENCH_OFF_S = 1e-6  # the bias bench's own EN low pulse
+BIAS_START_S = 1e-6
+BIAS_RETURN_S = 36e-6
+BIAS_SETTLE_S = 2.5e-6
+BIAS_EDGE_S = 2e-9
 
 
 def gray_controls(code):
@@ -581,8 +588,76 @@ def bias_deck(root):
 
 
 def read_bias(figures):
-    start, ok, current = need(figures, ["start_us", "bias_ok_us", "iout_ua"], "bias")
-    return {"start_s": start * 1e-6, "bias_ok_s": ok * 1e-6, "ea_bias_a": current * 1e-6}
+    start, ok, current, reentry_ok = need(figures, ["start_us", "bias_ok_us", "iout_ua", "reentry_ok_us"], "bias")
+    return {"start_s": start * 1e-6, "bias_ok_s": ok * 1e-6, "ea_bias_a": current * 1e-6,
+            "bench_reentry_ok_s": reentry_ok * 1e-6}
+
+
+def bias_reentry_deck():
+    """The bias bench's load, one copy for each EN low time. Every copy starts dead at the same EN
+    edge, and the EN low pulses are placed so that EN returns at the same time in all of them."""
+    lines = ["vhold hold_drive 0 {vdd}"]
+    for index, off in enumerate(BIAS_OFF_S):
+        fall = BIAS_RETURN_S - off
+        lines += [f"* EN LOW FOR {off * 1e6:g} US",
+                  f"vsupply{index} supply{index} 0 {{vdd}}",
+                  f"rsupply{index} supply{index} vin{index} 0.5",
+                  f"venable{index} enable_drive{index} 0 pwl(0 0 {BIAS_START_S:.9g} 0 "
+                  f"{BIAS_START_S + BIAS_EDGE_S:.9g} {{vdd}} {fall:.9g} {{vdd}} {fall + BIAS_EDGE_S:.9g} 0 "
+                  f"{BIAS_RETURN_S:.9g} 0 {BIAS_RETURN_S + BIAS_EDGE_S:.9g} {{vdd}})",
+                  f"renable{index} enable_drive{index} en{index} 1k",
+                  f"xbias{index} vin{index} 0 en{index} ib_ea{index} ib_pass{index} bias_ok{index} ldo_bias",
+                  f"cw_ib_ea{index} ib_ea{index} 0 30f",
+                  f"cw_ib_pass{index} ib_pass{index} 0 45f",
+                  f"xea{index} vin{index} 0 ea_ref{index} fb{index} gate{index} ib_ea{index} ldo_ea",
+                  f"xpass{index} vin{index} 0 vout{index} gate{index} fb{index} ib_pass{index} hold{index} "
+                  f"park{index} bleed{index} ldo_pass",
+                  f"rload{index} vout{index} 0 240",
+                  f"cload{index} vout{index} 0 1n",
+                  f"rref{index} ea_ref{index} 0 1k",
+                  f"rhold{index} hold_drive hold{index} 1k",
+                  f"rpark{index} park{index} 0 1k",
+                  f"rbleed{index} bleed{index} 0 1k"]
+    signals = " ".join(f"v(en{index}) v(bias_ok{index})" for index in range(len(BIAS_OFF_S)))
+    lines += ["* Gear integration, as in the bias bench.",
+              ".options method=gear",
+              ".control",
+              f"save {signals}",
+              f"tran 2n {BIAS_RETURN_S + BIAS_SETTLE_S:.9g} 0 10n",
+              "set wr_singlescale",
+              "option numdgt=8",
+              f"wrdata bias_reentry.dat {signals}",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def rising_crossings(time, value, level):
+    """Times at which value rises through level, linear between samples."""
+    below = value < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def read_bias_reentry(folder, supply, bias):
+    """EN to bias_ok after each EN low time, checked against the bias bench: its dead start and its
+    re-entry after 1 us must agree with the same starts here to a quarter of a CLK period."""
+    data = read_columns(os.path.join(folder, "bias_reentry.dat"), 1 + 2 * len(BIAS_OFF_S))
+    time = data[:, 0]
+    dead, delays = [], []
+    for index, off in enumerate(BIAS_OFF_S):
+        enable = rising_crossings(time, data[:, 1 + 2 * index], supply / 2)
+        ready = rising_crossings(time, data[:, 2 + 2 * index], supply / 2)
+        if len(enable) != 2 or len(ready) != 2 or not enable[0] < ready[0] < enable[1] < ready[1]:
+            raise SimulationError(f"bias re-entry after {off * 1e6:g} us: bias_ok does not rise once after each "
+                                  "return of EN")
+        dead.append(ready[0] - enable[0])
+        delays.append(ready[1] - enable[1])
+    tolerance = CLOCK_PERIOD / 4
+    if np.max(np.abs(np.array(dead) - bias["bias_ok_s"])) > tolerance:
+        raise SimulationError("bias re-entry: the dead starts disagree with the bias bench")
+    if abs(delays[BIAS_OFF_S.index(BIAS_BENCH_OFF_S)] - bias["bench_reentry_ok_s"]) > tolerance:
+        raise SimulationError("bias re-entry: the start after the bench's EN low pulse disagrees with the bias bench")
+    return {"reentry_off_s": list(BIAS_OFF_S), "reentry_ok_s": delays}
 
 
 # WHOLE CALIBRATION
@@ -627,4 +702,6 @@ def calibrate(runner, supply, temperature):
     title, body = bias_deck(runner.root)
     figures, _ = runner.run("cal_bias", title, body)
     calibration["bias"] = read_bias(figures)
+    _, folder = runner.run("cal_bias_reentry", "ramp model calibration: bias_ok after EN low", bias_reentry_deck())
+    calibration["bias"].update(read_bias_reentry(folder, supply, calibration["bias"]))
     return calibration

@@ -22,6 +22,10 @@ SD_HELD, SD_WAIT, SS, NM = 0, 1, 2, 3
 HELD_SOURCE = CODES
 NM_SOURCE = CODES + 1
 
+REF, FB, GATE, VOUT, COMP = range(5)
+GATE_STEP_LIMIT = 0.05
+MOST_PARTS = 32
+
 # fb's wire load in the analog top, which the pass block's own run does not hold
 FB_WIRE = 30e-15
 
@@ -422,8 +426,13 @@ class Regulator:
         self.pass_block = PassBlock(calibration)
         self.bias_ok_delay = float(table(calibration, "bias", "bias_ok_s"))
         self.bias_time_constant = float(table(calibration, "bias", "start_s")) / math.log(10)
+        self.reentry_off = rising(table(calibration, "bias", "reentry_off_s"), "bias re-entry off times")
+        self.reentry_ok = table(calibration, "bias", "reentry_ok_s")
         self.core_current = float(table(calibration, "core_supply"))
-        if self.bias_ok_delay < 0 or self.bias_time_constant <= 0:
+        if self.reentry_ok.shape != self.reentry_off.shape:
+            raise CalibrationError("bias re-entry delays do not match their off times")
+        if (self.bias_ok_delay <= 0 or self.bias_time_constant <= 0 or self.reentry_off[0] <= 0
+                or np.any(self.reentry_ok <= 0)):
             raise CalibrationError("bias start times not positive")
         self.load_ohm = np.atleast_1d(np.asarray(load_ohm, dtype=float))
         self.decap = decap
@@ -569,6 +578,28 @@ class Regulator:
 
     # TRANSIENT
 
+    def bias_ok_after(self, off_time):
+        """EN to bias_ok after EN was low for off_time, interpolated in log time and held flat outside
+        the calibrated range; an infinite off_time is a dead start."""
+        off_time = np.asarray(off_time, dtype=float)
+        finite = np.isfinite(off_time)
+        logs = np.log(np.where(finite, np.maximum(off_time, self.reentry_off[0]), self.reentry_off[0]))
+        delay = np.interp(logs, np.log(self.reentry_off), self.reentry_ok)
+        return np.where(finite, delay, self.bias_ok_delay)
+
+    def step(self, nodes, time_step, source, load, bias, hold, park, bleed_on):
+        """One linearly implicit Euler step of (ref_ea, fb, gate, VOUT, comp)."""
+        rhs, jacobian, capacitance, supply = self.flows(source, *nodes.T, load, bias, hold, park, bleed_on)
+        change = np.linalg.solve(capacitance / time_step - jacobian, rhs[..., None])[..., 0]
+        return change, supply
+
+    def clamped(self, nodes):
+        """Node voltages held inside what the circuit can reach. The substrate junctions of xbuf_cg and
+        xbuf_sink hold comp above the foot of its grid."""
+        low = np.array([-np.inf, -np.inf, 0.0, 0.0, self.pass_block.buffer.comps[0]])
+        high = np.array([np.inf, np.inf, self.supply, self.supply, self.supply])
+        return limit(nodes, low, high)
+
     def run(self, enable, initial=None):
         """enable: (steps, lanes) booleans of EN, one model step each. Returns per-step VOUT, VIN
         current and the sequencer's state, code and bleed. initial may start every lane in NM with
@@ -579,22 +610,23 @@ class Regulator:
         load = np.broadcast_to(self.load_ohm, (lanes,))
         block = self.pass_block
         sequencer = Sequencer(lanes)
-        ref = np.zeros(lanes)
-        fb = np.zeros(lanes)
-        gate = np.full(lanes, self.supply)
-        vout = np.zeros(lanes)
-        comp = np.zeros(lanes)
+        nodes = np.zeros((lanes, 5))
+        nodes[:, GATE] = self.supply
         bias = np.zeros(lanes)
         since_enable = np.zeros(lanes)
+        was_enabled = np.zeros(lanes, dtype=bool)
+        off_time = np.full(lanes, np.inf)
+        ok_delay = np.full(lanes, self.bias_ok_delay)
         if initial:
             ratio = block.divider_bottom / (block.divider_top + block.divider_bottom)
-            vout[:] = initial["vout"]
-            gate[:] = initial["gate"]
-            fb[:] = initial["vout"] * ratio
-            comp[:] = block.buffer.settled(initial["gate"])[0]
-            ref[:] = self.nm_level
+            nodes[:, REF] = self.nm_level
+            nodes[:, FB] = initial["vout"] * ratio
+            nodes[:, GATE] = initial["gate"]
+            nodes[:, VOUT] = initial["vout"]
+            nodes[:, COMP] = block.buffer.settled(initial["gate"])[0]
             bias[:] = 1.0
             since_enable[:] = 1.0
+            was_enabled[:] = True
             sequencer.state[:] = NM
             sequencer.code[:] = CODES - 1
             sequencer.edges[:] = SS_EDGE + CODES * CODE_EDGES
@@ -603,9 +635,18 @@ class Regulator:
         bias_decay = math.exp(-TIME_STEP / self.bias_time_constant)
         for step in range(steps):
             en = enable[step]
+
+            # bias and bias_ok
+            returned = en & ~was_enabled
+            if returned.any():
+                ok_delay = np.where(returned, self.bias_ok_after(off_time), ok_delay)
+            off_time = np.where(en, off_time, np.where(was_enabled, 0.0, off_time) + TIME_STEP)
+            was_enabled = en
             since_enable = np.where(en, since_enable + TIME_STEP, 0.0)
             bias = np.where(en, 1 - (1 - bias) * bias_decay, 0.0)
-            bias_ok = en & (since_enable >= self.bias_ok_delay)
+            bias_ok = en & (since_enable >= ok_delay)
+
+            # sequencer
             if step % STEPS_PER_CLOCK == 0:
                 sequencer.clock(bias_ok)
             else:
@@ -614,22 +655,29 @@ class Regulator:
             park = sequencer.park
             nm = sequencer.state == NM
             bleed = sequencer.bleed
-
             source = np.where(hold, HELD_SOURCE, np.where(nm, NM_SOURCE, sequencer.code))
-            rhs, jacobian, capacitance, supply = self.flows(source, ref, fb, gate, vout, comp, load, bias, hold,
-                                                            park, bleed * bias)
-            change = np.linalg.solve(capacitance / TIME_STEP - jacobian, rhs[..., None])[..., 0]
-            ref = ref + change[:, 0]
-            fb = fb + change[:, 1]
-            gate = limit(gate + change[:, 2], 0.0, self.supply)
-            vout = limit(vout + change[:, 3], 0.0, self.supply)
-            # the substrate junctions of xbuf_cg and xbuf_sink hold comp above the foot of its grid
-            comp = limit(comp + change[:, 4], block.buffer.comps[0], self.supply)
 
-            out["vout"][step] = vout
-            out["gate"][step] = gate
-            out["ref"][step] = ref
-            out["comp"][step] = comp
+            # nodes
+            inputs = (source, load, bias, hold, park, bleed * bias)
+            change, supply = self.step(nodes, TIME_STEP, *inputs)
+            moved = self.clamped(nodes + change)
+            # The pass device's current is linearised at the start of the step, so a gate that the
+            # pull-up lifts by most of a volt in one step drives it far below zero and drops VOUT.
+            # Such lanes are stepped again in equal parts, each moving the gate by a few tens of mV.
+            fast = np.abs(change[:, GATE]) > GATE_STEP_LIMIT
+            if fast.any():
+                parts = int(min(math.ceil(np.max(np.abs(change[fast, GATE])) / GATE_STEP_LIMIT), MOST_PARTS))
+                part_inputs = [value[fast] for value in inputs]
+                part = nodes[fast]
+                for _ in range(parts):
+                    part = self.clamped(part + self.step(part, TIME_STEP / parts, *part_inputs)[0])
+                moved[fast] = part
+            nodes = moved
+
+            out["vout"][step] = nodes[:, VOUT]
+            out["gate"][step] = nodes[:, GATE]
+            out["ref"][step] = nodes[:, REF]
+            out["comp"][step] = nodes[:, COMP]
             out["iin"][step] = supply + bias * self.core_current + park * block.park_supply
             out["state"][step] = sequencer.state
             out["code"][step] = sequencer.code

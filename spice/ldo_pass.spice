@@ -20,14 +20,17 @@ xcc3 comp VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 xcc4 comp VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 
 * CURRENT BUFFER
-xbuf_cg gate vbuf comp VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3 $ gm about 5 gm1
-xbuf_sink comp ib VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=3 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6 $ 20 uA
+xbuf_cg gate vbuf comp VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3 $ gm 4.1 to 5.5 gm1
+xbuf_sink comp ib sink_degen VSS sky130_fd_pr__nfet_01v8 w=150 l=3 nf=20 ad=43.5 as=43.5 pd=311.5 ps=311.5 $ 18 uA at tt
+xbuf_degen sink_degen VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.5 $ 2.5 kOhm, less sink noise
 xbuf_src bufs rep_top VIN VIN sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ returns the buffer current
 xbuf_cas gate vbc bufs VIN sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ weak inversion for headroom
 
 * BUFFER REPLICA
 xrep_cg rep_top vbuf rep_x VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ half of xbuf_cg
-xrep_sink rep_x ib VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=3 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ half of xbuf_sink
+xrep_sink rep_x ib rep_degen VSS sky130_fd_pr__nfet_01v8 w=75 l=3 nf=10 ad=21.75 as=21.75 pd=155.8 ps=155.8 $ half of xbuf_sink
+xrep_degen1 rep_degen rep_degen_mid VSS sky130_fd_pr__res_high_po w=1.41 l=9.5 $ twice xbuf_degen
+xrep_degen2 rep_degen_mid VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.5
 xrep_cas rep_top vbc rep_mid VIN sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ half of xbuf_cas
 xrep_pd rep_mid rep_top VIN VIN sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ half of xbuf_src
 
@@ -36,6 +39,7 @@ xbuf_bcn vbc ib VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=3 nf=1 ad=2.03 as=2.03 pd=
 xbuf_bcd vbc vbc VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, xbuf_src keeps 0.25 V
 xbuf_vbp vbuf vbc VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies xbuf_bcd
 xbuf_vbd vbuf vbuf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets comp near 0.25 V
+xbuf_byp VSS vbuf VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5 $ about 5 pF, holds vbuf against comp
 
 * FEED-FORWARD CAPACITOR
 xcff VOUT fb sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pF phase lead

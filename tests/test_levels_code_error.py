@@ -111,6 +111,16 @@ def test_level_read_at_the_end_of_each_code():
     assert result["code_error_mv"] == pytest.approx(2.0, abs=0.05)
 
 
+def test_unsettled_code_reads_short():
+    # A 0.6 us tail leaves exp(-5) of the 75 mV step, 0.51 mV, after a 3 us hold.
+    result = figures.levels_figures(levels_run(ideal_levels(), tau=0.6e-6), SUPPLY)
+    shortfall = LSB * math.exp(-5)
+    assert result["vout_4_v"] == pytest.approx(5 * LSB - shortfall, abs=1e-5)
+    assert result["vout_14_v"] == pytest.approx(15 * LSB - shortfall, abs=1e-5)
+    assert result["vout_3_v"] == pytest.approx(4 * LSB, abs=1e-5)
+    assert result["code_error_mv"] == pytest.approx(1e3 * shortfall, abs=0.01)
+
+
 # COMMAND LINE
 
 def test_command_line_prints_code_error(tmp_path):

@@ -54,7 +54,8 @@ def synthetic(sink_limit=9e-6, source_limit=14e-6, switch=700.0, foot=150.0, dra
                  "cgd": [1e-12] * 3, "feed_forward": 4.4e-12, "fb_capacitance": 5e-14,
                  "cc": COMPENSATION, "ccomp": COMPENSATION + 0.5e-12},
         "buffer": synthetic_buffer(supply),
-        "bias": {"start_s": 0.45e-6, "bias_ok_s": 0.15e-6, "ea_bias_a": 2.5e-6},
+        "bias": {"start_s": 0.45e-6, "bias_ok_s": 0.15e-6, "ea_bias_a": 2.5e-6,
+                 "reentry_off_s": [1e-7, 1e-6, 1e-5], "reentry_ok_s": [0.1e-6, 0.12e-6, 0.14e-6]},
         "noise": {"frequency": frequency.tolist(), "ea_input": np.full(51, 50e-9).tolist(),
                   "pass_output": np.full(51, 1e-11).tolist(), "gate_current": np.full(51, 1e-13).tolist()},
     }

@@ -9,3 +9,5 @@ signoff sim signoff/eldstep_ldo.toml model --corner tt --at iload=0.005
 ```
 
 which took 5 min 4 s on one core with the first calibration sweeps, and 3 min 57 s once the EA, pass-device and DAC-step sweeps were made coarser where the model does not need the points.
+
+With the current buffer's comp node (see the note on cascode compensation in the ramp model) the same command takes about 9 minutes of one core at tt, most of it in the gating runs.
