@@ -13,7 +13,7 @@ cload vout 0 1n
 * CONTROLS
 * No clock, the sequencer's order: SD held until 0.9 us, SD waiting to 2 us, then SS in Gray
 * order with the bleeder on to code 7. Keep the holds equal to the test-mode bench's (6 us for
-* codes 0 to 3, 3 us after). Codes 4 to 15 are still up to 2.6 mV short of settled after 3 us
+* codes 0 to 3, 3 us after). Codes 4 to 15 are still up to 2.4 mV short of settled after 3 us
 * at ss_1v62_0c, so another hold reads another level.
 ven en_source 0 pwl(0 0 0.2u 0 0.202u {vdd})
 ren en_source en 1k

@@ -9,9 +9,10 @@ import pytest
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model import bench, ldo_model  # noqa: E402
-from model.calibrate import (BUFFER_COMP_V, BUFFER_GATE_STEP_V, STEP_PERIOD_S, STEP_START_S,  # noqa: E402
-                             corner_frequency, read_buffer, solve_divider, step_time_constants,  # noqa: E402
-                             zero_crossing)  # noqa: E402
+from model.calibrate import (BIAS_OFF_S, BIAS_RETURN_S, BIAS_START_S, BUFFER_COMP_V,  # noqa: E402
+                             BUFFER_GATE_STEP_V, STEP_PERIOD_S, STEP_START_S, corner_frequency,  # noqa: E402
+                             read_bias, read_bias_reentry, read_buffer, solve_divider,  # noqa: E402
+                             step_time_constants, zero_crossing)  # noqa: E402
 from model.ldo_model import CODES, LSB, TIME_STEP, CalibrationError, Regulator  # noqa: E402
 from model.spice import SimulationError, parse_figures, read_columns  # noqa: E402
 
@@ -313,6 +314,107 @@ def test_missing_or_garbled_buffer_calibration_fails():
     broken["noise"].pop("gate_current")
     with pytest.raises(CalibrationError):
         bench.output_noise(Regulator(broken, 240.0), broken, 240.0)
+
+
+# BIAS AND RE-ENTRY
+
+def release_step(result):
+    """First step out of SD held."""
+    return int(np.nonzero(result["state"][:, 0] != ldo_model.SD_HELD)[0][0])
+
+
+def test_bias_ok_after_an_en_low_time():
+    regulator = Regulator(synthetic(), 240.0)
+    # table points, the geometric middle of two, both ends held flat, and a dead start
+    off = np.array([1e-7, 1e-6, math.sqrt(1e-7 * 1e-6), 1e-8, 1e-4, math.inf])
+    expected = [0.1e-6, 0.12e-6, 0.11e-6, 0.1e-6, 0.14e-6, 0.15e-6]
+    assert np.allclose(regulator.bias_ok_after(off), expected, rtol=1e-9)
+
+
+def test_sequencer_waits_for_bias_ok_after_each_return_of_en():
+    regulator = Regulator(synthetic(), 2400.0)
+    clock = ldo_model.STEPS_PER_CLOCK
+    # EN at step 8 from a dead start: bias_ok 0.15 us (15.4 steps) later at step 23, the first
+    # CLK edge with it at step 24, and the release two edges later
+    enable = np.zeros((120, 1), dtype=bool)
+    enable[clock:] = True
+    assert release_step(regulator.run(enable)) == 40
+    # EN low for ten steps out of NM and back at step 42: bias_ok 0.1 us (10.2 steps) later at
+    # step 52, so the release comes at step 72, not at 80 as after a dead start
+    enable = np.ones((120, 1), dtype=bool)
+    enable[32:42] = False
+    result = regulator.run(enable, initial={"vout": 1.2, "gate": 1.0, "nm": True})
+    assert result["state"][31, 0] == ldo_model.NM
+    assert release_step({"state": result["state"][32:]}) + 32 == 72
+
+
+def test_vout_falls_no_faster_as_en_drops_than_after():
+    # the pull-up lifts the gate by 0.8 V as EN drops, so the pass device turns off within the step and
+    # VOUT then falls through the load alone
+    regulator = Regulator(synthetic(), 2400.0)
+    vout, gate = regulator.settled(regulator.nm_level, 2400.0)
+    result = regulator.run(np.zeros((3, 1), dtype=bool), initial={"vout": vout, "gate": gate, "nm": True})
+    first = vout - result["vout"][0, 0]
+    second = result["vout"][0, 0] - result["vout"][1, 0]
+    assert 0 < first < 1.1 * second
+    assert second == pytest.approx(vout * TIME_STEP / (2400 * 1.015e-9), rel=0.05)
+
+
+def bias_waves(tmp_path, delays, dead=1.8e-6, supply=1.8, glitch=False):
+    """bias_reentry.dat of copies whose bias_ok rises the given delays after EN's return."""
+    time = np.arange(0, BIAS_RETURN_S + 2.5e-6, 2e-9)
+    columns = [time]
+    for off, delay in zip(BIAS_OFF_S, delays):
+        fall = BIAS_RETURN_S - off
+        enable = ((time >= BIAS_START_S) & (time < fall)) | (time >= BIAS_RETURN_S)
+        ready = ((time >= BIAS_START_S + dead) & (time < fall)) | (time >= BIAS_RETURN_S + delay)
+        if glitch:
+            ready |= (time >= BIAS_RETURN_S + 0.1e-6) & (time < BIAS_RETURN_S + 0.2e-6)
+        columns += [supply * enable, supply * ready]
+    np.savetxt(tmp_path / "bias_reentry.dat", np.column_stack(columns))
+
+
+def test_bias_reentry_calibration_reads_each_delay(tmp_path):
+    delays = np.linspace(1.4e-6, 1.66e-6, len(BIAS_OFF_S))
+    bias_waves(tmp_path, delays)
+    bench_delay = delays[BIAS_OFF_S.index(1e-6)]
+    bias = read_bias({"start_us": 1.07, "bias_ok_us": 1.8, "iout_ua": 2.5, "reentry_ok_us": bench_delay * 1e6})
+    found = read_bias_reentry(str(tmp_path), 1.8, bias)
+    assert found["reentry_off_s"] == list(BIAS_OFF_S)
+    # the edges are stepped between two samples, so the crossing sits half a sample early
+    assert np.allclose(found["reentry_ok_s"], delays, atol=2e-9)
+
+
+def test_bias_reentry_calibration_fails_on_bad_runs(tmp_path):
+    delays = np.linspace(1.4e-6, 1.66e-6, len(BIAS_OFF_S))
+    bias = read_bias({"start_us": 1.07, "bias_ok_us": 1.8, "iout_ua": 2.5,
+                      "reentry_ok_us": delays[BIAS_OFF_S.index(1e-6)] * 1e6})
+    # a dead start or a re-entry that the bias bench does not see, and a glitch on bias_ok
+    for waves in (dict(dead=1.9e-6), dict(delays=delays + 0.05e-6), dict(glitch=True)):
+        bias_waves(tmp_path, **{"delays": delays, **waves})
+        with pytest.raises(SimulationError):
+            read_bias_reentry(str(tmp_path), 1.8, bias)
+    bias_waves(tmp_path, delays)
+    rows = np.loadtxt(tmp_path / "bias_reentry.dat")
+    np.savetxt(tmp_path / "bias_reentry.dat", rows[:, :-1])
+    with pytest.raises(SimulationError):
+        read_bias_reentry(str(tmp_path), 1.8, bias)
+    with pytest.raises(SimulationError):
+        read_bias({"start_us": 1.07, "bias_ok_us": 1.8, "iout_ua": 2.5})
+
+
+def test_missing_or_garbled_bias_calibration_fails():
+    calibration = synthetic()
+    for change in (lambda c: c["bias"].pop("reentry_ok_s"),
+                   lambda c: c["bias"]["reentry_ok_s"].pop(),
+                   lambda c: c["bias"].update(reentry_off_s=[1e-6, 1e-7, 1e-5]),
+                   lambda c: c["bias"].update(reentry_ok_s=[0.1e-6, -0.12e-6, 0.14e-6]),
+                   lambda c: c["bias"]["reentry_ok_s"].__setitem__(1, "late"),
+                   lambda c: c["bias"].update(bias_ok_s=0.0)):
+        broken = copy.deepcopy(calibration)
+        change(broken)
+        with pytest.raises(CalibrationError):
+            Regulator(broken, 240.0)
 
 
 # SEQUENCER
