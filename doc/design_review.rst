@@ -323,7 +323,7 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
      - serious
      - The compensation of R24. Brown-out re-entry comes with the supervisor.
      - line_step (line_step) at every corner and both loads
-     - line_step met, at most 8.39 mV (ss_1v62_0c, 5 mA). The brown-out return is not built.
+     - line_step met, at most 8.11 mV (ss_1v62_0c, 5 mA). The brown-out return is not built.
    * - R26
      - The model's one dynamic comparison, the re-entry at 0.5 mA, differed by 46.9 mV and
        passed a 75 mV limit, looser than the rows that the model signs.
@@ -349,7 +349,7 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
        in. A separate fast pull-up was tried three times and is not built (note on the
        release pull-up).
      - load_release (load_release) at every corner
-     - Met, at most 40.0 mV (ss_1v62_85c).
+     - Met, at most 39.8 mV (ff_1v98_85c).
    * - R29
      - ``make wake`` failed on a fresh clone, because it did not build the layout that it
        simulates.

@@ -23,7 +23,7 @@ HELD_SOURCE = CODES
 NM_SOURCE = CODES + 1
 
 REF, FB, GATE, VOUT, COMP = range(5)
-GATE_STEP_LIMIT = 0.05
+GATE_STEP_LIMIT = 0.1
 MOST_PARTS = 32
 
 # fb's wire load in the analog top, which the pass block's own run does not hold

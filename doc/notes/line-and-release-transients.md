@@ -19,4 +19,13 @@ The line_step, load_release and psrr benches show this on the schematic in NM. T
 
 Each figure comes from `signoff sim signoff/eldstep_ldo.toml BENCH --corner CORNER --at iload=LOAD --samples 0` on the circuit with the Miller capacitor. The downward step moves VOUT more than the upward one at every corner and load.
 
-The fix moves the compensation off the pass gate, so that the gate follows VIN at high frequency and the pass device's Vsg takes the step, and adds a fast gate pull-up for the release. The line_step, load_release, psrr_100k and psrr_high_band rows check it at every corner.
+The fix moved the compensation off the pass gate, into a common-gate current buffer (note on cascode compensation), so that the gate follows VIN at high frequency and the pass device's Vsg takes the step. On a release the buffer's source lifts the gate with its whole current at once, so no separate pull-up was needed (note on the release pull-up). With the buffer, on the same benches at all four corners:
+
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| line_step | 8.11 mV | ss_1v62_0c, 5 mA | 40 mV |
+| load_release | 39.8 mV | ff_1v98_85c, 5 mA | 100 mV |
+| psrr_100k | 36.4 dB | ss_1v62_0c, 5 mA | 30 dB |
+| psrr_high_band | 16.2 dB | ss_1v62_85c, 5 mA | 10 dB |
+
+These come from `signoff sim signoff/eldstep_ldo.toml line_step load_release psrr --schematic`.
