@@ -24,8 +24,7 @@ NOISE_POINTS = "dec 10 10 1meg"
 BIAS_OFF_S = (0.1e-6, 0.3e-6, 1e-6, 3e-6, 10e-6, 30e-6)  # EN low times, up to the longest of the gating runs
 BIAS_BENCH_OFF_S = 1e-6  # the bias bench's own EN low pulse
 BIAS_START_S = 1e-6
-BIAS_RETURN_S = 36e-6
-BIAS_SETTLE_S = 2.5e-6
+BIAS_ON_S = 8e-6
 BIAS_EDGE_S = 2e-9
 
 
@@ -594,41 +593,43 @@ def read_bias(figures):
 
 
 def bias_reentry_deck():
-    """The bias bench's load, one copy for each EN low time. Every copy starts dead at the same EN
-    edge, and the EN low pulses are placed so that EN returns at the same time in all of them."""
-    lines = ["vhold hold_drive 0 {vdd}"]
-    for index, off in enumerate(BIAS_OFF_S):
-        fall = BIAS_RETURN_S - off
-        lines += [f"* EN LOW FOR {off * 1e6:g} US",
-                  f"vsupply{index} supply{index} 0 {{vdd}}",
-                  f"rsupply{index} supply{index} vin{index} 0.5",
-                  f"venable{index} enable_drive{index} 0 pwl(0 0 {BIAS_START_S:.9g} 0 "
-                  f"{BIAS_START_S + BIAS_EDGE_S:.9g} {{vdd}} {fall:.9g} {{vdd}} {fall + BIAS_EDGE_S:.9g} 0 "
-                  f"{BIAS_RETURN_S:.9g} 0 {BIAS_RETURN_S + BIAS_EDGE_S:.9g} {{vdd}})",
-                  f"renable{index} enable_drive{index} en{index} 1k",
-                  f"xbias{index} vin{index} 0 en{index} ib_ea{index} ib_pass{index} bias_ok{index} ldo_bias",
-                  f"cw_ib_ea{index} ib_ea{index} 0 30f",
-                  f"cw_ib_pass{index} ib_pass{index} 0 45f",
-                  f"xea{index} vin{index} 0 ea_ref{index} fb{index} gate{index} ib_ea{index} ldo_ea",
-                  f"xpass{index} vin{index} 0 vout{index} gate{index} fb{index} ib_pass{index} hold{index} "
-                  f"park{index} bleed{index} ldo_pass",
-                  f"rload{index} vout{index} 0 240",
-                  f"cload{index} vout{index} 0 1n",
-                  f"rref{index} ea_ref{index} 0 1k",
-                  f"rhold{index} hold_drive hold{index} 1k",
-                  f"rpark{index} park{index} 0 1k",
-                  f"rbleed{index} bleed{index} 0 1k"]
-    signals = " ".join(f"v(en{index}) v(bias_ok{index})" for index in range(len(BIAS_OFF_S)))
-    lines += ["* Gear integration, as in the bias bench.",
-              ".options method=gear",
-              ".control",
-              f"save {signals}",
-              f"tran 2n {BIAS_RETURN_S + BIAS_SETTLE_S:.9g} 0 10n",
-              "set wr_singlescale",
-              "option numdgt=8",
-              f"wrdata bias_reentry.dat {signals}",
-              ".endc"]
-    return "\n".join(lines)
+    """The bias bench's load from a dead start, then EN low for each off time in turn, with EN high
+    long enough between them for the bias and the replica to settle."""
+    points = [(0, "0"), (BIAS_START_S, "0"), (BIAS_START_S + BIAS_EDGE_S, "{vdd}")]
+    time = BIAS_START_S
+    for off in BIAS_OFF_S:
+        time += BIAS_ON_S
+        points += [(time, "{vdd}"), (time + BIAS_EDGE_S, "0"), (time + off, "0"), (time + off + BIAS_EDGE_S, "{vdd}")]
+        time += off
+    wave = " ".join(f"{moment:.9g} {level}" for moment, level in points)
+    return "\n".join([
+        "* SUPPLY AND EN",
+        "vsupply supply 0 {vdd}",
+        "rsupply supply vin 0.5",
+        f"venable enable_drive 0 pwl({wave})",
+        "renable enable_drive en 1k",
+        "* BIAS, LOADED AS IN THE BIAS BENCH",
+        "xbias vin 0 en ib_ea ib_pass bias_ok ldo_bias",
+        "cw_ib_ea ib_ea 0 30f",
+        "cw_ib_pass ib_pass 0 45f",
+        "xea vin 0 ea_ref fb gate ib_ea ldo_ea",
+        "xpass vin 0 vout gate fb ib_pass hold park bleed ldo_pass",
+        "rload vout 0 240",
+        "cload vout 0 1n",
+        "rref ea_ref 0 1k",
+        "vhold hold_drive 0 {vdd}",
+        "rhold hold_drive hold 1k",
+        "rpark park 0 1k",
+        "rbleed bleed 0 1k",
+        "* Gear integration, as in the bias bench.",
+        ".options method=gear",
+        ".control",
+        "save v(en) v(bias_ok)",
+        f"tran 2n {time + BIAS_ON_S:.9g} 0 10n",
+        "set wr_singlescale",
+        "option numdgt=8",
+        "wrdata bias_reentry.dat v(en) v(bias_ok)",
+        ".endc"])
 
 
 def rising_crossings(time, value, level):
@@ -641,23 +642,22 @@ def rising_crossings(time, value, level):
 def read_bias_reentry(folder, supply, bias):
     """EN to bias_ok after each EN low time, checked against the bias bench: its dead start and its
     re-entry after 1 us must agree with the same starts here to a quarter of a CLK period."""
-    data = read_columns(os.path.join(folder, "bias_reentry.dat"), 1 + 2 * len(BIAS_OFF_S))
+    data = read_columns(os.path.join(folder, "bias_reentry.dat"), 3)
     time = data[:, 0]
-    dead, delays = [], []
-    for index, off in enumerate(BIAS_OFF_S):
-        enable = rising_crossings(time, data[:, 1 + 2 * index], supply / 2)
-        ready = rising_crossings(time, data[:, 2 + 2 * index], supply / 2)
-        if len(enable) != 2 or len(ready) != 2 or not enable[0] < ready[0] < enable[1] < ready[1]:
-            raise SimulationError(f"bias re-entry after {off * 1e6:g} us: bias_ok does not rise once after each "
-                                  "return of EN")
-        dead.append(ready[0] - enable[0])
-        delays.append(ready[1] - enable[1])
+    enable = rising_crossings(time, data[:, 1], supply / 2)
+    ready = rising_crossings(time, data[:, 2], supply / 2)
+    starts = len(BIAS_OFF_S) + 1
+    if len(enable) != starts or len(ready) != starts or not np.all(enable < ready):
+        raise SimulationError("bias re-entry: bias_ok does not rise once after each rise of EN")
+    if np.any(ready[:-1] > enable[1:]):
+        raise SimulationError("bias re-entry: bias_ok is not up before EN falls")
+    delays = ready - enable
     tolerance = CLOCK_PERIOD / 4
-    if np.max(np.abs(np.array(dead) - bias["bias_ok_s"])) > tolerance:
-        raise SimulationError("bias re-entry: the dead starts disagree with the bias bench")
-    if abs(delays[BIAS_OFF_S.index(BIAS_BENCH_OFF_S)] - bias["bench_reentry_ok_s"]) > tolerance:
+    if abs(delays[0] - bias["bias_ok_s"]) > tolerance:
+        raise SimulationError("bias re-entry: the dead start disagrees with the bias bench")
+    if abs(delays[1 + BIAS_OFF_S.index(BIAS_BENCH_OFF_S)] - bias["bench_reentry_ok_s"]) > tolerance:
         raise SimulationError("bias re-entry: the start after the bench's EN low pulse disagrees with the bias bench")
-    return {"reentry_off_s": list(BIAS_OFF_S), "reentry_ok_s": delays}
+    return {"reentry_off_s": list(BIAS_OFF_S), "reentry_ok_s": delays[1:].tolist()}
 
 
 # WHOLE CALIBRATION

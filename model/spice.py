@@ -35,15 +35,18 @@ class Runner:
         deck = os.path.join(folder, "run.sp")
         with open(deck, "w") as handle:
             handle.write(text)
-        with open(os.path.join(folder, "run.log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=timeout_s)
-        with open(os.path.join(folder, "run.log")) as log:
+        # stderr goes to a file of its own, because ngspice's notes on it are unbuffered and can
+        # land inside a figure line that is still in stdout's buffer
+        with open(os.path.join(folder, "run.log"), "w") as log, open(os.path.join(folder, "run.err"), "w") as err:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=err,
+                                    timeout=timeout_s)
+        with open(os.path.join(folder, "run.log")) as log, open(os.path.join(folder, "run.err")) as err:
             lines = log.read().splitlines()
-        errors = [line for line in lines if ERROR_LINE.search(line)]
+            messages = err.read().splitlines()
+        errors = [line for line in lines + messages if ERROR_LINE.search(line)]
         if result.returncode != 0 or errors:
             shown = "; ".join(errors[:3]) or f"exit {result.returncode}"
-            raise SimulationError(f"{name}: {shown} (see {folder}/run.log)")
+            raise SimulationError(f"{name}: {shown} (see {folder}/run.log and run.err)")
         return parse_figures(lines, name), folder
 
 

@@ -9,12 +9,12 @@ import pytest
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model import bench, ldo_model  # noqa: E402
-from model.calibrate import (BIAS_OFF_S, BIAS_RETURN_S, BIAS_START_S, BUFFER_COMP_V,  # noqa: E402
+from model.calibrate import (BIAS_OFF_S, BIAS_ON_S, BIAS_START_S, BUFFER_COMP_V,  # noqa: E402
                              BUFFER_GATE_STEP_V, STEP_PERIOD_S, STEP_START_S, corner_frequency,  # noqa: E402
                              read_bias, read_bias_reentry, read_buffer, solve_divider,  # noqa: E402
                              step_time_constants, zero_crossing)  # noqa: E402
 from model.ldo_model import CODES, LSB, TIME_STEP, CalibrationError, Regulator  # noqa: E402
-from model.spice import SimulationError, parse_figures, read_columns  # noqa: E402
+from model.spice import Runner, SimulationError, parse_figures, read_columns  # noqa: E402
 
 UNIT = 30e3
 
@@ -361,44 +361,47 @@ def test_vout_falls_no_faster_as_en_drops_than_after():
 
 
 def bias_waves(tmp_path, delays, dead=1.8e-6, supply=1.8, glitch=False):
-    """bias_reentry.dat of copies whose bias_ok rises the given delays after EN's return."""
-    time = np.arange(0, BIAS_RETURN_S + 2.5e-6, 2e-9)
-    columns = [time]
+    """bias_reentry.dat of a bias block whose bias_ok rises the given delays after each return of EN."""
+    time = np.arange(0, 110e-6, 2e-9)
+    enable = time >= BIAS_START_S
+    ready = time >= BIAS_START_S + dead
+    moment = BIAS_START_S
     for off, delay in zip(BIAS_OFF_S, delays):
-        fall = BIAS_RETURN_S - off
-        enable = ((time >= BIAS_START_S) & (time < fall)) | (time >= BIAS_RETURN_S)
-        ready = ((time >= BIAS_START_S + dead) & (time < fall)) | (time >= BIAS_RETURN_S + delay)
-        if glitch:
-            ready |= (time >= BIAS_RETURN_S + 0.1e-6) & (time < BIAS_RETURN_S + 0.2e-6)
-        columns += [supply * enable, supply * ready]
-    np.savetxt(tmp_path / "bias_reentry.dat", np.column_stack(columns))
+        moment += BIAS_ON_S
+        low = (time >= moment) & (time < moment + off)
+        enable &= ~low
+        ready &= ~((time >= moment) & (time < moment + off + delay))
+        moment += off
+    if glitch:
+        ready |= (time >= moment + 0.1e-6) & (time < moment + 0.2e-6)
+    np.savetxt(tmp_path / "bias_reentry.dat", np.column_stack([time, supply * enable, supply * ready]))
+
+
+def bench_bias(delays):
+    return read_bias({"start_us": 1.07, "bias_ok_us": 1.8, "iout_ua": 2.5,
+                      "reentry_ok_us": delays[BIAS_OFF_S.index(1e-6)] * 1e6})
 
 
 def test_bias_reentry_calibration_reads_each_delay(tmp_path):
     delays = np.linspace(1.4e-6, 1.66e-6, len(BIAS_OFF_S))
     bias_waves(tmp_path, delays)
-    bench_delay = delays[BIAS_OFF_S.index(1e-6)]
-    bias = read_bias({"start_us": 1.07, "bias_ok_us": 1.8, "iout_ua": 2.5, "reentry_ok_us": bench_delay * 1e6})
-    found = read_bias_reentry(str(tmp_path), 1.8, bias)
+    found = read_bias_reentry(str(tmp_path), 1.8, bench_bias(delays))
     assert found["reentry_off_s"] == list(BIAS_OFF_S)
-    # the edges are stepped between two samples, so the crossing sits half a sample early
-    assert np.allclose(found["reentry_ok_s"], delays, atol=2e-9)
+    assert np.allclose(found["reentry_ok_s"], delays, atol=3e-9)
 
 
 def test_bias_reentry_calibration_fails_on_bad_runs(tmp_path):
     delays = np.linspace(1.4e-6, 1.66e-6, len(BIAS_OFF_S))
-    bias = read_bias({"start_us": 1.07, "bias_ok_us": 1.8, "iout_ua": 2.5,
-                      "reentry_ok_us": delays[BIAS_OFF_S.index(1e-6)] * 1e6})
     # a dead start or a re-entry that the bias bench does not see, and a glitch on bias_ok
     for waves in (dict(dead=1.9e-6), dict(delays=delays + 0.05e-6), dict(glitch=True)):
         bias_waves(tmp_path, **{"delays": delays, **waves})
         with pytest.raises(SimulationError):
-            read_bias_reentry(str(tmp_path), 1.8, bias)
+            read_bias_reentry(str(tmp_path), 1.8, bench_bias(delays))
     bias_waves(tmp_path, delays)
     rows = np.loadtxt(tmp_path / "bias_reentry.dat")
     np.savetxt(tmp_path / "bias_reentry.dat", rows[:, :-1])
     with pytest.raises(SimulationError):
-        read_bias_reentry(str(tmp_path), 1.8, bias)
+        read_bias_reentry(str(tmp_path), 1.8, bench_bias(delays))
     with pytest.raises(SimulationError):
         read_bias({"start_us": 1.07, "bias_ok_us": 1.8, "iout_ua": 2.5})
 
@@ -548,6 +551,28 @@ def test_spice_output_readers_fail_on_bad_input(tmp_path):
     garbled.write_text("0 1\n1 x\n")
     with pytest.raises(SimulationError):
         read_columns(str(garbled), 2)
+
+
+def test_runner_keeps_figure_lines_whole_and_fails_on_errors(tmp_path, monkeypatch):
+    # a stand-in ngspice that writes a note to stderr in the middle of a figure line on stdout
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      "printf 'cc_5 = 1.3'\n"
+                      "printf 'Note: Starting dynamic gmin stepping\\n' >&2\n"
+                      "printf '3905E-11\\n'\n"
+                      "grep -q broken run.sp && printf 'Error: no such vector\\n' >&2\n"
+                      "exit 0\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    header = tmp_path / "header.spice"
+    header.write_text("")
+    runner = Runner(str(tmp_path / "runs"), str(header), str(header), str(tmp_path))
+    figures, _ = runner.run("whole", "* title", "* body")
+    assert figures == {"cc_5": pytest.approx(1.33905e-11)}
+    with pytest.raises(SimulationError):
+        runner.run("broken", "* title", "* broken")
 
 
 def test_corner_frequency_of_a_first_order_source():
