@@ -316,7 +316,9 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
        compensation).
      - psrr (psrr_100k, psrr_high_band), loop (nm_phase_margin, ss_phase_margin), noise
        (output_noise)
-     - TBD
+     - Met. psrr_100k 36.4 dB or more and psrr_high_band 16.2 dB or more (psrr). Phase
+       margin 89.3 deg or more in NM and 74.0 deg or more in SS (loop). Output noise 124 to
+       128 uV (noise).
    * - R25
      - A VIN step from 1.62 to 1.98 V in 1 us lifted VOUT by 94 mV (tt, 5 mA), and a dip to
        1.2 V overshot to 1.37 V on its return.
@@ -339,8 +341,10 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
      - The bench loads the bias with the real EA and pass block and measures the EA's tail
        current. A replica of the tail's slew in ldo_bias holds bias_ok until the EA is
        biased (note on the bias ready gate).
-     - bias (bias_startup)
-     - TBD
+     - bias (bias_startup, bias_ready, bias_ready_reentry)
+     - Met. EN to the EA's tail within 10% in 0.76 to 1.34 us, and the tail at 100% of
+       its final current when bias_ok rises, from a dead start and after 1 us of EN low
+       (bias, bias_ready, bias_ready_reentry).
    * - R28
      - A 5 to 0.5 mA release overshot by 118 mV (tt), and load_step's measures had no
        sentinel.
@@ -429,7 +433,7 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
      - minor
      - An 80 uA budget at tt, under the 120 uA limit.
      - wake (quiescent)
-     - TBD
+     - Met. 68.1 uA at tt (wake).
    * - R40
      - The 8-step mode moves two or three control lines per step.
      - minor
