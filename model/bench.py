@@ -107,7 +107,7 @@ def reentry_waveform(regulator, table):
     # is released.
     release = figures_module.first_crossing(time, table["v(hold)"], supply / 2, rising=False, after=back)
     start = math.floor(13e-6 / CLOCK_PERIOD) * CLOCK_PERIOD + release % CLOCK_PERIOD
-    steps = int(round((time[-1] - start) / TIME_STEP))
+    steps = math.ceil((time[-1] - start) / TIME_STEP)
     model_time = start + TIME_STEP * np.arange(1, steps + 1)
     enable = ~((model_time >= drop) & (model_time < back))
     nm_vout, nm_gate = regulator.settled(regulator.nm_level, 1.2 / REENTRY_LOAD)

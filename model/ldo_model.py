@@ -23,7 +23,7 @@ HELD_SOURCE = CODES
 NM_SOURCE = CODES + 1
 
 REF, FB, GATE, VOUT, COMP = range(5)
-GATE_STEP_LIMIT = 0.1
+GATE_STEP_LIMIT = 0.1  # V in one step, beyond which the step is split
 MOST_PARTS = 32
 
 # fb's wire load in the analog top, which the pass block's own run does not hold
@@ -663,7 +663,7 @@ class Regulator:
             moved = self.clamped(nodes + change)
             # The pass device's current is linearised at the start of the step, so a gate that the
             # pull-up lifts by most of a volt in one step drives it far below zero and drops VOUT.
-            # Such lanes are stepped again in equal parts, each moving the gate by a few tens of mV.
+            # Such lanes are stepped again in equal parts of at most GATE_STEP_LIMIT each.
             fast = np.abs(change[:, GATE]) > GATE_STEP_LIMIT
             if fast.any():
                 parts = int(min(math.ceil(np.max(np.abs(change[fast, GATE])) / GATE_STEP_LIMIT), MOST_PARTS))

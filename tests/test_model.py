@@ -502,6 +502,23 @@ def test_waveform_difference_known_answer():
         bench.waveform_difference(time_a, time_a, time_b, time_b, 0, 2e-6)
 
 
+def test_reentry_waveform_covers_the_bench_on_its_clock():
+    regulator = Regulator(synthetic(), 2400.0)
+    time = np.arange(0, 16.001e-6, 1e-9)
+    supply = regulator.supply
+    release = 186 * ldo_model.CLOCK_PERIOD + 3e-9
+    table = {"time": time, "v(vout)": np.full(len(time), 1.2),
+             "v(en)": supply * ((time < 14e-6) | (time >= 14.1e-6)),
+             "v(hold)": supply * ((time >= 14e-6) & (time < release))}
+    model_time, vout, drop = bench.reentry_waveform(regulator, table)
+    assert drop == pytest.approx(14e-6, abs=1e-9)
+    assert model_time[-1] >= time[-1] and len(vout) == len(model_time)
+    # each step is recorded at its end, so the model's CLK edges fall at the ends of steps 7, 15 and so
+    # on, 3 ns after the bench's CLK as the release does (within the bench's 1 ns samples)
+    edges = model_time[ldo_model.STEPS_PER_CLOCK - 1::ldo_model.STEPS_PER_CLOCK]
+    assert np.allclose(np.mod(edges, ldo_model.CLOCK_PERIOD), 3e-9, atol=1e-9)
+
+
 def test_integrated_white_noise():
     frequency = np.logspace(1, 6, 401)
     assert bench.integrated_noise(frequency, np.full(401, 1e-6)) == pytest.approx(1e-6 * math.sqrt(1e6 - 10),

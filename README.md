@@ -131,7 +131,7 @@ model/ is a Python model of the ramp, written as the node equations of the loop 
 - the DAC as its resistor network solved node by node, with the unit, segment-switch and foot resistances fitted to the DAC and mux block's 16 levels and VREF current, each code's source resistance at ref_ea from the same run, and its time constant from a transient of the DAC and mux stepped through the codes (doc/notes/model-ref-settling.md);
 - the EA as a transconductor whose offset and gm come from transfer sweeps at every code's common mode and three output levels (the offset's change with the output level is its finite gain), with its sink and source limits falling to zero at the ends of the output range, and its input pair's differential and common-mode capacitances coupling ref_ea and fb;
 - the pass device as its measured drain current over gate and VOUT, interpolated in log current, the compensation capacitor into the node comp with the current buffer's three devices (xbuf_src, xbuf_cg and xbuf_sink) as tables from a sweep of comp against the gate, the feed-forward capacitor, the divider, the bleeder, the VOUT clamp, the park source and the gate pull-up, each from the pass block's own sweeps;
-- VOUT with the 1 nF decap and the resistive load, the sequencer's SD held, SD waiting, SS and NM on the CLK edges of ldo_seq, and the bias start from the bias bench.
+- VOUT with the 1 nF decap and the resistive load, the sequencer's SD held, SD waiting, SS and NM on the CLK edges of ldo_seq, and the bias start from the bias bench, with the delay of bias_ok after EN returns taken from a run of the bias block with EN low for 0.1 to 30 us.
 
 The command bench `model` (`python3 -m model.bench`) calibrates all of this at each corner through signoff's header and netlist, so the DAC and mux are their extraction, then runs the transistor test-mode and re-entry benches at the same corner for comparison. It prints:
 
@@ -141,7 +141,7 @@ The command bench `model` (`python3 -m model.bench`) calibrates all of this at e
 - the full linearity, DNL over 1,000 draws of every string unit from the kit's res_high_po mismatch coefficient, as mean plus 3 sigma and worst;
 - the output noise from the EA's and the pass block's .noise densities and the divider's thermal noise, through the model's small-signal loop in NM (an estimate, because ngspice has no periodic noise analysis).
 
-Each figure is held by a row of signoff/eldstep_ldo.toml (model_agreement and the model_* rows). The pass device is a table, not a closed form, because the polynomial fits that were tried missed the sweep by several percent (doc/notes/model-pass-device.md). One corner of the bench (`signoff sim signoff/eldstep_ldo.toml model --corner tt --at iload=0.005`) took 3 min 57 s on one core of an otherwise idle machine.
+Each figure is held by a row of signoff/eldstep_ldo.toml (model_agreement and the model_* rows). The pass device is a table, not a closed form, because the polynomial fits that were tried missed the sweep by several percent (doc/notes/model-pass-device.md). One corner of the bench (`signoff sim signoff/eldstep_ldo.toml model --corner tt --at iload=0.005 -j 1`) took 13 min 52 s on one core, with other jobs sharing the machine.
 
 ## Sequencer checks
 

@@ -10,4 +10,4 @@ signoff sim signoff/eldstep_ldo.toml model --corner tt --at iload=0.005
 
 which took 5 min 4 s on one core with the first calibration sweeps, and 3 min 57 s once the EA, pass-device and DAC-step sweeps were made coarser where the model does not need the points.
 
-With the current buffer's comp node (see the note on cascode compensation in the ramp model) the same command takes about 9 minutes of one core at tt, most of it in the gating runs.
+With the current buffer's comp node and the split steps (see the note on cascode compensation in the ramp model) the same command took 13 min 52 s of one core at tt on a shared machine. The transistor test-mode and re-entry benches took 7.4 min of it, and the gating runs with the DNL draws and the noise 2.6 min.
