@@ -6,9 +6,9 @@ The testmode bench steps the SS codes with the tester strobe through the sequenc
 
 We ran both benches together, with and without mismatch, on the netlist of the bias_ok replica change, before the buffer's gate bias was held by a capacitor (the DAC and mux extracted, the rest schematic). Within one command both benches use the same seed for sample N, so their draws are equal. The commands, from the project root:
 
-1. `signoff sim signoff/eldstep_ldo.toml levels testmode --corner tt,ss_1v62_0c --at iload=0.005 --samples 0 -j 2 --out build/helper_levels/nominal`
-2. `signoff sim signoff/eldstep_ldo.toml levels testmode --corner tt --at iload=0.005 --samples 4 -j 2 --out build/helper_levels/mismatch_tt`
-3. `signoff sim signoff/eldstep_ldo.toml levels testmode --corner ss_1v62_0c --at iload=0.005 --samples 4 -j 2 --out build/helper_levels/mismatch_ss_b`
+1. `signoff sim signoff/eldstep_ldo.toml levels testmode --corner tt,ss_1v62_0c --at iload=0.005 --samples 0 -j 2`
+2. `signoff sim signoff/eldstep_ldo.toml levels testmode --corner tt --at iload=0.005 --samples 4 -j 2`
+3. `signoff sim signoff/eldstep_ldo.toml levels testmode --corner ss_1v62_0c --at iload=0.005 --samples 4 -j 2`
 
 | Command | Corner | Run | levels code_error_mv | testmode code_error_mv | Difference (mV) | Largest difference of one code (mV) |
 |---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The benches agree within 0.2 mV on every code and within 0.1 mV on code_error_mv
 
 ## Settling and run length
 
-Codes 4 to 15 have not settled when they end after 3 us, in either bench. Their last microsecond follows a time constant of 0.6 us at tt and 0.75 to 0.93 us at ss_1v62_0c. We measured the shortfall with a copy of the levels deck that holds every code 5 us (tran 82u), run as `signoff sim signoff/eldstep_ldo.toml levels --corner tt,ss_1v62_0c --at iload=0.005 --samples 4 -j 2 --out build/helper_levels/variant_settled` on the seeds of commands 2 and 3:
+Codes 4 to 15 have not settled when they end after 3 us, in either bench. Their last microsecond follows a time constant of 0.6 us at tt and 0.75 to 0.93 us at ss_1v62_0c. We measured the shortfall with a copy of the levels deck that holds every code 5 us (tran 82u), run as `signoff sim signoff/eldstep_ldo.toml levels --corner tt,ss_1v62_0c --at iload=0.005 --samples 4 -j 2` on the seeds of commands 2 and 3:
 
 - at tt, codes 4 to 15 read 0.33 to 0.88 mV higher with 5 us holds, and codes 0 to 3 move by under 0.03 mV;
 - at ss_1v62_0c, codes 4 to 15 read 0.96 to 2.35 mV higher, and codes 0 to 3 read up to 0.17 mV lower after 5 us than after 6 us;
@@ -56,7 +56,7 @@ Codes 4 to 15 have not settled when they end after 3 us, in either bench. Their 
 
 The run therefore cannot be shortened. Codes 0 to 3 could be held shorter, since after 5 us they are within 0.03 mV (tt) and 0.17 mV (ss_1v62_0c) of their 6 us level, but every later code would need more than 3 us, not less. Even with 5 us the tail of code 7 leaves an estimated 0.6 to 0.75 mV at ss_1v62_0c. We kept the test-mode holds, so that the levels bench reads what the test-mode bench reads. The shortfall of up to 2.4 mV is the same in both benches and is part of today's figure, so the row reads the level at the end of a 3 us code rather than the final level. In one of the four samples at ss_1v62_0c this understates the worst code error by 0.96 mV.
 
-A coarser time step (tran 40n in place of 10n) moved no code by more than 0.08 mV at tt and 0.10 mV at ss_1v62_0c, and cut a levels run at tt from about 22 to 14 s (`--out build/helper_levels/variant_coarse`, otherwise as the settled copy). We have not adopted it, because ramp_dnl reads the same runs.
+A coarser time step (tran 40n in place of 10n) moved no code by more than 0.08 mV at tt and 0.10 mV at ss_1v62_0c, and cut a levels run at tt from about 22 to 14 s (a copy of the levels deck with tran 40n, run with the command of the settled copy). We have not adopted it, because ramp_dnl reads the same runs.
 
 ## Wall time
 

@@ -64,8 +64,8 @@ The remaining difference is largest at code 8, where the bleeder is released. In
 
 | Corner | Command |
 |---|---|
-| tt | `signoff sim signoff/eldstep_ldo.toml model --corner tt --at iload=0.005 -j 1 --out build/helper_model2/tt` |
-| ss_1v62_0c | `signoff sim signoff/eldstep_ldo.toml model --corner ss_1v62_0c --at iload=0.005 -j 1 --out build/helper_model2/ss_1v62_0c` |
+| tt | `signoff sim signoff/eldstep_ldo.toml model --corner tt --at iload=0.005 -j 1` |
+| ss_1v62_0c | `signoff sim signoff/eldstep_ldo.toml model --corner ss_1v62_0c --at iload=0.005 -j 1` |
 
 | Figure | Limit | tt | ss_1v62_0c |
 |---|---|---|---|
