@@ -21,13 +21,12 @@ rtest test_source test 1k
 vstrobe strobe_source 0 0
 rstrobe strobe_source strobe 1k
 
-* CLOCK IN THREE BURSTS
-* The three pulse trains in series make one clock. The first stops after 22 cycles (1.72 us),
-* inside SD waiting at every corner, and the clock returns at 7.72 us. The second burst
-* of 66 cycles stops it again in the middle of code 3, and the third runs from 18.88 us on.
-vclock1 clk_a 0 pulse(0 {vdd} 0 2n 2n 37.0625n 78.125n 22)
-vclock2 clk_b clk_a pulse(0 {vdd} 7.72u 2n 2n 37.0625n 78.125n 66)
-vclock3 clk_source clk_b pulse(0 {vdd} 18.88u 2n 2n 37.0625n 78.125n)
+* CLOCK WITH TWO STOPS
+* The first stop holds CLK from the edge after park rises until 7.72 us, so it lands in SD
+* waiting at every corner, however long bias_ok takes. The clock then runs 72 cycles, into the
+* middle of code 3, and stops again until 18.88 us.
+vclock clk_raw 0 pulse(0 {vdd} 0 2n 2n 37.0625n 78.125n)
+bclock clk_source 0 v = ((v(park) > {vdd/2} && time < 7.72u) || (time > 13.345u && time < 18.88u)) ? 0 : v(clk_raw)
 rclock clk_source clk 1k
 cclock clk 0 20f
 

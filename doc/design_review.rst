@@ -310,15 +310,16 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
        device acted as a diode. Rejection was 14.5 dB at 100 kHz and 0 dB near 3 MHz (tt,
        5 mA).
      - serious
-     - Cc runs from VOUT to the source of a common-gate buffer (xbuf_cg, 16 to 22 uA,
-       4.1 to 5.5 gm1) whose drain is the pass gate. A 5 pF capacitor holds the buffer's
+     - Cc runs from VOUT to the source of a common-gate buffer (xbuf_cg, 17 to 24 uA,
+       4.3 to 5.7 gm1) whose drain is the pass gate. A 5 pF capacitor holds the buffer's
        gate bias, and its sinks are degenerated against their noise (note on cascode
        compensation).
      - psrr (psrr_100k, psrr_high_band), loop (nm_phase_margin, ss_phase_margin), noise
        (output_noise)
-     - Met. psrr_100k 36.4 dB or more and psrr_high_band 16.2 dB or more (psrr). Phase
-       margin 89.3 deg or more in NM and 74.0 deg or more in SS (loop). Output noise 124 to
-       128 uV (noise).
+     - Met. psrr_100k 36.4 dB or more and psrr_high_band 16.8 dB or more (psrr). Phase
+       margin 89.0 deg or more in NM and 73.9 deg or more in SS (loop). Output noise 127 to
+       130 uV (noise). The buffer's mismatch now adds an EA offset, and code_error_mismatch
+       misses by 0.89 mV at ss_1v62_0c, pending (note on buffer mismatch).
    * - R25
      - A VIN step from 1.62 to 1.98 V in 1 us lifted VOUT by 94 mV (tt, 5 mA), and a dip to
        1.2 V overshot to 1.37 V on its return.
@@ -353,7 +354,7 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
        in. A separate fast pull-up was tried three times and is not built (note on the
        release pull-up).
      - load_release (load_release) at every corner
-     - Met, at most 39.8 mV (ff_1v98_85c).
+     - Met, at most 39.7 mV (ff_1v98_85c).
    * - R29
      - ``make wake`` failed on a fresh clone, because it did not build the layout that it
        simulates.

@@ -461,6 +461,13 @@ def solve_divider(transfer, omega, top, bottom):
 
 # CURRENT BUFFER
 
+def buffer_gates(supply):
+    """Gate levels of the buffer sweep, from 0 to the last whole step at or under VIN, as
+    ngspice steps them."""
+    steps = int(np.floor(supply / BUFFER_GATE_STEP_V + 1e-6))
+    return np.round(np.arange(steps + 1) * BUFFER_GATE_STEP_V, 6)
+
+
 def buffer_deck(supply):
     """comp held over its range and the gate over its own, with VOUT at VIN, so the pass device
     carries nothing and the block's supply current is the buffer's."""
@@ -476,7 +483,7 @@ def buffer_deck(supply):
                       ".control",
                       "set wr_singlescale",
                       "option numdgt=8",
-                      f"dc vcomp {low} {high} {step} vgate 0 {supply} {BUFFER_GATE_STEP_V}",
+                      f"dc vcomp {low} {high} {step} vgate 0 {buffer_gates(supply)[-1]} {BUFFER_GATE_STEP_V}",
                       "let into_gate = i(vgate)",
                       "let into_comp = i(vcomp)",
                       "let block_supply = i(vblock)",
@@ -497,7 +504,7 @@ def read_buffer(figures, folder, supply):
     data = read_columns(os.path.join(folder, "buffer.dat"), 5)
     low, high, step = BUFFER_COMP_V
     comps = np.round(np.arange(low, high + step / 2, step), 6)
-    gates = np.round(np.arange(0, supply + BUFFER_GATE_STEP_V / 2, BUFFER_GATE_STEP_V), 6)
+    gates = buffer_gates(supply)
     if data.shape[0] != len(comps) * len(gates):
         raise SimulationError("buffer.dat: the sweep is not a whole grid")
     swept_comps = data[:len(comps), 0]

@@ -20,17 +20,17 @@ xcc3 comp VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 xcc4 comp VOUT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 
 * CURRENT BUFFER
-xbuf_cg gate vbuf comp VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3 $ gm 4.1 to 5.5 gm1
-xbuf_sink comp ib sink_degen VSS sky130_fd_pr__nfet_01v8 w=150 l=3 nf=20 ad=43.5 as=43.5 pd=311.5 ps=311.5 $ 18 uA at tt
-xbuf_degen sink_degen VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.5 $ 2.5 kOhm, less sink noise
+xbuf_cg gate vbuf comp VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3 $ gm 4.3 to 5.7 gm1
+xbuf_sink comp ib sink_degen VSS sky130_fd_pr__nfet_01v8 w=150 l=3 nf=20 ad=43.5 as=43.5 pd=311.5 ps=311.5 $ 19 uA at tt
+xbuf_degen sink_degen VSS VSS sky130_fd_pr__res_high_po w=5.73 l=38.6 $ about 2.4 kOhm, less sink noise; wide for matching
 xbuf_src bufs rep_top VIN VIN sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ returns the buffer current
 xbuf_cas gate vbc bufs VIN sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ weak inversion for headroom
 
 * BUFFER REPLICA
 xrep_cg rep_top vbuf rep_x VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ half of xbuf_cg
 xrep_sink rep_x ib rep_degen VSS sky130_fd_pr__nfet_01v8 w=75 l=3 nf=10 ad=21.75 as=21.75 pd=155.8 ps=155.8 $ half of xbuf_sink
-xrep_degen1 rep_degen rep_degen_mid VSS sky130_fd_pr__res_high_po w=1.41 l=9.5 $ twice xbuf_degen
-xrep_degen2 rep_degen_mid VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9.5
+xrep_degen1 rep_degen rep_degen_mid VSS sky130_fd_pr__res_high_po w=5.73 l=38.6 $ twice xbuf_degen
+xrep_degen2 rep_degen_mid VSS VSS sky130_fd_pr__res_high_po w=5.73 l=38.6
 xrep_cas rep_top vbc rep_mid VIN sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ half of xbuf_cas
 xrep_pd rep_mid rep_top VIN VIN sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ half of xbuf_src
 

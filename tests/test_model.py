@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import bench, ldo_model  # noqa: E402
 from model.calibrate import (BIAS_OFF_S, BIAS_ON_S, BIAS_START_S, BUFFER_COMP_V,  # noqa: E402
                              BUFFER_GATE_STEP_V, STEP_PERIOD_S, STEP_START_S, corner_frequency,  # noqa: E402
-                             read_bias, read_bias_reentry, read_buffer, solve_divider,  # noqa: E402
+                             buffer_gates, read_bias, read_bias_reentry, read_buffer, solve_divider,  # noqa: E402
                              step_time_constants, zero_crossing)  # noqa: E402
 from model.ldo_model import CODES, LSB, TIME_STEP, CalibrationError, Regulator  # noqa: E402
 from model.spice import Runner, SimulationError, parse_figures, read_columns  # noqa: E402
@@ -244,12 +244,13 @@ def test_gate_noise_current_is_seen_over_the_ea_gm():
     assert density[0] == pytest.approx(2 * math.hypot(4e-12 / 80e-6, divider), rel=0.05)
 
 
-def buffer_sweep(tmp_path, cross=0.0):
-    """buffer.dat of a buffer with known currents, as the calibration deck writes it."""
+def buffer_sweep(tmp_path, cross=0.0, supply=1.8, top=1.8):
+    """buffer.dat of a buffer with known currents, as the calibration deck writes it, with the
+    gate stepped from 0 to top."""
     low, high, step = BUFFER_COMP_V
     comps = np.round(np.arange(low, high + step / 2, step), 6)
-    gates = np.round(np.arange(0, 1.8 + BUFFER_GATE_STEP_V / 2, BUFFER_GATE_STEP_V), 6)
-    source = 22e-6 * np.minimum((1.8 - gates) / 0.2, 1.0)
+    gates = np.round(np.arange(0, top + BUFFER_GATE_STEP_V / 2, BUFFER_GATE_STEP_V), 6)
+    source = 22e-6 * np.minimum((supply - gates) / 0.2, 1.0)
     sink = 23e-6 * np.minimum(np.maximum(comps, 0.0) / 0.1, 1.0) + 1e-3 * np.maximum(-0.4 - comps, 0.0)
     common_gate = 22e-6 * np.exp((0.26 - comps[None, :]) / 0.035) * np.tanh(np.maximum(gates[:, None] - comps, 0) / 0.05)
     common_gate = np.minimum(common_gate, 2e-3)
@@ -274,6 +275,23 @@ def test_buffer_calibration_separates_the_three_currents(tmp_path):
     assert found["rest_comp"] == pytest.approx(0.26 - 0.035 * math.log(23 / 22), abs=1e-3)
     assert found["gm"] == pytest.approx(23e-6 / 0.035, rel=0.03)
     assert found["gate_balance"] == pytest.approx(-1e-6, abs=1e-8)
+
+
+def test_buffer_gate_grid_ends_on_a_whole_step():
+    assert buffer_gates(1.8)[-1] == pytest.approx(1.8) and len(buffer_gates(1.8)) == 37
+    assert buffer_gates(1.98)[-1] == pytest.approx(1.95) and len(buffer_gates(1.98)) == 40
+    assert buffer_gates(1.62)[-1] == pytest.approx(1.6) and len(buffer_gates(1.62)) == 33
+
+
+def test_buffer_calibration_reads_the_fast_corner_grid(tmp_path):
+    # at 1.98 V the sweep stops at 1.95 V, the last whole 50 mV step
+    source, sink, _ = buffer_sweep(tmp_path, supply=1.98, top=1.95)
+    found = read_buffer({"vbuf": 0.88}, str(tmp_path), 1.98)
+    assert np.allclose(found["source"], source, atol=1e-10)
+    assert np.allclose(found["sink"], sink, atol=1e-10)
+    buffer_sweep(tmp_path, supply=1.98, top=2.0)
+    with pytest.raises(SimulationError):
+        read_buffer({"vbuf": 0.88}, str(tmp_path), 1.98)
 
 
 def test_buffer_calibration_fails_on_bad_sweeps(tmp_path):

@@ -133,9 +133,9 @@ model/ is a Python model of the ramp, written as the node equations of the loop 
 - the pass device as its measured drain current over gate and VOUT, interpolated in log current, the compensation capacitor into the node comp with the current buffer's three devices (xbuf_src, xbuf_cg and xbuf_sink) as tables from a sweep of comp against the gate, the feed-forward capacitor, the divider, the bleeder, the VOUT clamp, the park source and the gate pull-up, each from the pass block's own sweeps;
 - VOUT with the 1 nF decap and the resistive load, the sequencer's SD held, SD waiting, SS and NM on the CLK edges of ldo_seq, and the bias start from the bias bench, with the delay of bias_ok after EN returns taken from a run of the bias block with EN low for 0.1 to 30 us.
 
-The command bench `model` (`python3 -m model.bench`) calibrates all of this at each corner through signoff's header and netlist, so the DAC and mux are their extraction, then runs the transistor test-mode and re-entry benches at the same corner for comparison. It prints:
+The command bench `model` (`python3 -m model.bench`) calibrates all of this at each corner through signoff's header and netlist, so the DAC and mux are their extraction, then runs the transistor levels and re-entry benches at the same corner for comparison (the levels bench holds each code as test mode does and reads the same levels within 0.2 mV, note on the code error on the levels bench). It prints:
 
-- code_error_mv, the worst difference between model and transistors over the 16 settled test-mode codes;
+- code_error_mv, the worst difference between model and transistors over the 16 settled codes of the levels bench;
 - reentry_difference_mv, the worst difference from the transistor re-entry bench at 0.5 mA, over the whole waveform from EN's drop (pass cut-off, load discharge, the clamp and the EA's current limit all act there);
 - over 1,000 gating cycles at each of 0.5 and 5 mA, from a fixed seed (bursts of 28 to 45 us, three in ten off times short enough that VOUT is still charged), the worst wake time, handover overshoot, inrush, missed steps and real-ramp DNL, and the count of cycles that never settled;
 - the full linearity, DNL over 1,000 draws of every string unit from the kit's res_high_po mismatch coefficient, as mean plus 3 sigma and worst;

@@ -204,4 +204,4 @@ The DAC and the mux are drawn by layout/ldo_dac.py and layout/ldo_mux.py with kl
 
 ## Model
 
-We keep a ramp model (model/) in Python with NumPy for the records that are too long for transistor runs. It takes the DAC's levels and settling, the error amplifier's offset, gain and current limit, the pass device's sweep, the compensation capacitor with the current buffer's tables, the feed-forward capacitor and the noise densities from block runs at the same corner, and predicts each code's settled VOUT, the ramp waveform and the output noise. The model bench compares it with the transistor test-mode and re-entry benches, then runs 1,000 seeded gating cycles at each load, with re-entry while VOUT is still charged, and draws the DAC's string units 1,000 times from the kit's mismatch coefficient. Its figures are the Model rows of the electrical characteristics, and model_agreement holds its settled levels to the transistors.
+We keep a ramp model (model/) in Python with NumPy for the records that are too long for transistor runs. It takes the DAC's levels and settling, the error amplifier's offset, gain and current limit, the pass device's sweep, the compensation capacitor with the current buffer's tables, the feed-forward capacitor and the noise densities from block runs at the same corner, and predicts each code's settled VOUT, the ramp waveform and the output noise. The model bench compares it with the transistor levels and re-entry benches, then runs 1,000 seeded gating cycles at each load, with re-entry while VOUT is still charged, and draws the DAC's string units 1,000 times from the kit's mismatch coefficient. Its figures are the Model rows of the electrical characteristics, and model_agreement holds its settled levels to the transistors.

@@ -24,8 +24,8 @@ The fix moved the compensation off the pass gate, into a common-gate current buf
 | Row | Worst | Where | Limit |
 |---|---|---|---|
 | line_step | 8.11 mV | ss_1v62_0c, 5 mA | 40 mV |
-| load_release | 39.8 mV | ff_1v98_85c, 5 mA | 100 mV |
+| load_release | 39.7 mV | ff_1v98_85c, 5 mA | 100 mV |
 | psrr_100k | 36.4 dB | ss_1v62_0c, 5 mA | 30 dB |
-| psrr_high_band | 16.2 dB | ss_1v62_85c, 5 mA | 10 dB |
+| psrr_high_band | 16.8 dB | ss_1v62_85c, 5 mA | 10 dB |
 
 These come from `signoff sim signoff/eldstep_ldo.toml line_step load_release psrr --schematic`.

@@ -1,6 +1,6 @@
 # Release pull-up
 
-A load release from 5 to 0.5 mA in 100 ns leaves the pass device carrying 4.5 mA too much until the gate rises by about 100 mV. With the Miller design the EA's output current alone lifted the gate, and the overshoot was 118 mV at tt. With the current buffer the release couples through Cc into `comp`, which turns xbuf_cg off, so xbuf_src lifts the gate with its whole 20 uA at once. The overshoot is now 35.9 mV at tt and at most 39.8 mV over the four corners.
+A load release from 5 to 0.5 mA in 100 ns leaves the pass device carrying 4.5 mA too much until the gate rises by about 100 mV. With the Miller design the EA's output current alone lifted the gate, and the overshoot was 118 mV at tt. With the current buffer the release couples through Cc into `comp`, which turns xbuf_cg off, so xbuf_src lifts the gate with its whole 20 uA at once. The overshoot is now 35.8 mV at tt and at most 39.7 mV over the four corners.
 
 ```
 signoff sim signoff/eldstep_ldo.toml load_release --corner tt,ss_1v62_0c,ss_1v62_85c,ff_1v98_85c --schematic
