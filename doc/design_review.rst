@@ -333,8 +333,9 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
      - serious
      - Planned with the step count: the wake compared at both loads (R37).
      - model bench
-     - Open. The model follows the new loop, and its rows hold (note on the model of the
-       cascode compensation). The wider comparison is not built.
+     - Open. The model follows the new loop and its other rows hold, but model_reentry
+       misses at ss_1v62_85c and ff_1v98_85c (338 and 452 mV), where the model parks one CLK
+       period early, and is pending. The wider comparison is not built.
    * - R27
      - The bias bench loaded each output with one small diode, and bias_ok rose before the
        EA's tail was biased (tail at 90% 1.34 us after EN at ss_1v62_0c).
@@ -427,14 +428,15 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
      - code_error_mismatch moves to the static levels bench, and the README records the
        wall time on 8 cores and with JOBS=2.
      - .ci/run, ``make test JOBS=2``
-     - TBD
+     - Open. code_error_mismatch runs on the levels bench, but the model bench grew to 10 to
+       20 minutes a corner, and .ci/run took over 71 minutes on 8 cores (README).
    * - R39
      - The buffer, the supervisor and the release path would take the quiescent current
        over 70 uA.
      - minor
      - An 80 uA budget at tt, under the 120 uA limit.
      - wake (quiescent)
-     - Met. 68.1 uA at tt (wake).
+     - Met. 69.4 uA at tt (wake).
    * - R40
      - The 8-step mode moves two or three control lines per step.
      - minor

@@ -199,7 +199,7 @@ CI runs `.ci/run`, which installs the packages, empties build/, runs the main jo
 
 | Cores | Command | Wall time |
 |---|---|---|
-| 8 | `bash .ci/run` (JOBS unset) | 1462 s |
-| 2 | `make test JOBS=2` under `taskset -c 0,1`, after `make cosim`, at commit 9287aa8 | 4306 s |
+| 8 | `bash .ci/run` (JOBS unset) from a clean clone at commit 6f401f0 | over 71 min: the unit tests and the spec check of signoff/eldstep_ldo.toml (2192 s, SIGNOFF OPEN items only) were done, and the fault check was still running after 71 min |
+| 2 | `make test JOBS=2` under `taskset -c 0,1` | not measured at this commit; 4306 s at commit 9287aa8, before the current buffer and the slower model bench |
 
-Both times were measured before CI ran the main job ahead of `make test`. From a copy of the tree without build/ and with an empty HOME, `make wake` took 73 s, the sequencer library and the layouts included.
+CI is over its 25-minute budget on 8 cores. The model bench (10 to 20 minutes a corner) runs twice, once for its rows and once more in the fault check of fault_circuit_model, and it is the longest path of both. The budget stands in signoff/pending. From a fresh clone with an empty HOME, `make wake` took 132 s at commit 6f401f0, the sequencer library and the layouts included.

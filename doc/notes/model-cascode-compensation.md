@@ -85,6 +85,6 @@ model_noise is a circuit figure. With the netlist of these runs it is 125 uV at 
 
 With other runs sharing the machine, the model bench took 13 min 52 s at tt and 18 min 15 s at ss_1v62_0c on one core. At tt the block calibration took 3.6 min (8 s of it cal_bias_reentry), the transistor test-mode and re-entry benches 4.1 and 3.3 min, and the gating runs, the DNL draws and the noise 2.6 min. At ss_1v62_0c the calibration alone took 9.1 min. In a timing of the tt gating runs alone, step splitting raised them from 89 s to 165 s, because each split step costs as many NumPy calls as a full one for its few lanes.
 
-## Fast corner
+## Hot corners
 
-At ff_1v98_85c the re-entry comparison misses its row. `signoff sim signoff/eldstep_ldo.toml model --corner ff_1v98_85c --at iload=0.005 -j 1` gave reentry_difference_mv = 451.7, with every other model row met (code_error_mv 0.195, wake_us 21.85, noise_uvrms 124.2). The waveforms agree within 3 mV until the park, but the model leaves SD held at 15.25 us and the transistors at 15.33 us, one CLK period later. The bias_ok delay after the short EN low lands within a small part of a CLK period of an edge at this corner, so the table's few nanoseconds of error pick the earlier edge, and the clamp's discharge of about 5 V/us then differs by up to 0.45 V. The row stays in signoff/pending until the model's release edge follows the transistors at every corner.
+At ff_1v98_85c the re-entry comparison misses its row. `signoff sim signoff/eldstep_ldo.toml model --corner ff_1v98_85c --at iload=0.005 -j 1` gave reentry_difference_mv = 451.7, with every other model row met (code_error_mv 0.195, wake_us 21.85, noise_uvrms 124.2). The waveforms agree within 3 mV until the park, but the model leaves SD held at 15.25 us and the transistors at 15.33 us, one CLK period later. The bias_ok delay after the short EN low lands within a small part of a CLK period of an edge at this corner, so the table's few nanoseconds of error pick the earlier edge, and the clamp's discharge of about 5 V/us then differs by up to 0.45 V. The whole run of `signoff run signoff/eldstep_ldo.toml` gave 451.6 mV at ff_1v98_85c and 338.1 mV at ss_1v62_85c, with 21.1 mV at tt and 17.7 mV at ss_1v62_0c, and ss_1v62_85c was not examined further. The row stays in signoff/pending until the model's release edge follows the transistors at every corner.
