@@ -429,7 +429,7 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
        wall time on 8 cores and with JOBS=2.
      - .ci/run, ``make test JOBS=2``
      - Open. code_error_mismatch runs on the levels bench, but the model bench grew to 10 to
-       20 minutes a corner, and .ci/run took over 71 minutes on 8 cores (README).
+       20 minutes a corner, and .ci/run took 74 minutes on 8 cores (README).
    * - R39
      - The buffer, the supervisor and the release path would take the quiescent current
        over 70 uA.
