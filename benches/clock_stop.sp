@@ -22,11 +22,15 @@ vstrobe strobe_source 0 0
 rstrobe strobe_source strobe 1k
 
 * CLOCK WITH TWO STOPS
-* The first stop holds CLK from the edge after park rises until 7.72 us, so it lands in SD
+* The first stop holds CLK from the cycle after park rises until 7.72 us, so it lands in SD
 * waiting at every corner, however long bias_ok takes. The clock then runs 72 cycles, into the
-* middle of code 3, and stops again until 18.88 us.
+* middle of code 3, and stops again until 18.88 us. Park is delayed by about 57 ns before it
+* gates the clock, so that every stop and restart falls in the clock's low phase and no high
+* pulse is cut short.
 vclock clk_raw 0 pulse(0 {vdd} 0 2n 2n 37.0625n 78.125n)
-bclock clk_source 0 v = ((v(park) > {vdd/2} && time < 7.72u) || (time > 13.345u && time < 18.88u)) ? 0 : v(clk_raw)
+rpark_delay park park_late 10k
+cpark_delay park_late 0 8.2p
+bclock clk_source 0 v = ((v(park_late) > {vdd/2} && time < 7.72u) || (time > 13.345u && time < 18.88u)) ? 0 : v(clk_raw)
 rclock clk_source clk 1k
 cclock clk 0 20f
 

@@ -316,17 +316,17 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
        compensation).
      - psrr (psrr_100k, psrr_high_band), loop (nm_phase_margin, ss_phase_margin), noise
        (output_noise)
-     - Met. psrr_100k 36.4 dB or more and psrr_high_band 16.8 dB or more (psrr). Phase
-       margin 89.0 deg or more in NM and 73.9 deg or more in SS (loop). Output noise 127 to
-       130 uV (noise). The buffer's mismatch now adds an EA offset, and code_error_mismatch
-       misses by 0.89 mV at ss_1v62_0c, pending (note on buffer mismatch).
+     - Met: psrr_100k, psrr_high_band, nm_phase_margin, ss_phase_margin and
+       output_noise at every corner (results table). The buffer's mismatch now adds an EA
+       offset, so code_error_mismatch misses at ss_1v62_0c and is pending (note on buffer
+       mismatch).
    * - R25
      - A VIN step from 1.62 to 1.98 V in 1 us lifted VOUT by 94 mV (tt, 5 mA), and a dip to
        1.2 V overshot to 1.37 V on its return.
      - serious
      - The compensation of R24. Brown-out re-entry comes with the supervisor.
      - line_step (line_step) at every corner and both loads
-     - line_step met, at most 8.11 mV (ss_1v62_0c, 5 mA). The brown-out return is not built.
+     - line_step met at every corner and load (results table). The brown-out return is not built.
    * - R26
      - The model's one dynamic comparison, the re-entry at 0.5 mA, differed by 46.9 mV and
        passed a 75 mV limit, looser than the rows that the model signs.
@@ -334,8 +334,8 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
      - Planned with the step count: the wake compared at both loads (R37).
      - model bench
      - Open. The model follows the new loop and its other rows hold, but model_reentry
-       misses at ss_1v62_85c and ff_1v98_85c (338 and 452 mV), where the model parks one CLK
-       period early, and is pending. The wider comparison is not built.
+       misses at ss_1v62_85c and ff_1v98_85c, where the model parks one CLK period early,
+       and is pending. The wider comparison is not built.
    * - R27
      - The bias bench loaded each output with one small diode, and bias_ok rose before the
        EA's tail was biased (tail at 90% 1.34 us after EN at ss_1v62_0c).
@@ -344,9 +344,8 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
        current. A replica of the tail's slew in ldo_bias holds bias_ok until the EA is
        biased (note on the bias ready gate).
      - bias (bias_startup, bias_ready, bias_ready_reentry)
-     - Met. EN to the EA's tail within 10% in 0.76 to 1.34 us, and the tail at 100% of
-       its final current when bias_ok rises, from a dead start and after 1 us of EN low
-       (bias, bias_ready, bias_ready_reentry).
+     - Met: bias_startup, bias_ready and bias_ready_reentry at every corner (results
+       table).
    * - R28
      - A 5 to 0.5 mA release overshot by 118 mV (tt), and load_step's measures had no
        sentinel.
@@ -355,7 +354,7 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
        in. A separate fast pull-up was tried three times and is not built (note on the
        release pull-up).
      - load_release (load_release) at every corner
-     - Met, at most 39.7 mV (ff_1v98_85c).
+     - Met at every corner (results table).
    * - R29
      - ``make wake`` failed on a fresh clone, because it did not build the layout that it
        simulates.
@@ -377,7 +376,7 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
      - ``signoff run`` on benches/crossings/crossings.toml, and tools/crossings_report.py
        writes doc/crossings.md from its report.json.
      - ``make crossings``
-     - Met as a run. ea_headroom is missed at ff_highrc_1v62_85c by 3.04 mV and pending
+     - Met as a run. ea_headroom is missed at ff_highrc_1v62_85c and pending
        (note on the hot crossing).
    * - R32
      - A held-out line step (1.8 to 1.98 to 1.62 to 1.8 V, tt, 5 mA) moved VOUT by up to
@@ -408,7 +407,7 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
      - serious
      - nm_phase_margin at 65 degrees from 0.5 to 5 mA, and ss_phase_margin raised to 50.
      - loop (nm_phase_margin, ss_phase_margin)
-     - Met, 89.7 deg or more in NM. The mode itself is open, with the step count.
+     - Met at every corner and load (results table). The mode itself is open, with the step count.
    * - R36
      - A brown-out threshold near 1.62 V would hold the slow corners in reset.
      - serious
@@ -429,14 +428,14 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
        wall time on 8 cores and with JOBS=2.
      - .ci/run, ``make test JOBS=2``
      - Open. code_error_mismatch runs on the levels bench, but the model bench grew to 10 to
-       20 minutes a corner, and .ci/run took 74 minutes on 8 cores (README).
+       20 minutes a corner, and .ci/run is over its 25-minute budget on 8 cores (README).
    * - R39
      - The buffer, the supervisor and the release path would take the quiescent current
        over 70 uA.
      - minor
      - An 80 uA budget at tt, under the 120 uA limit.
      - wake (quiescent)
-     - Met. 69.4 uA at tt (wake).
+     - Met (results table).
    * - R40
      - The 8-step mode moves two or three control lines per step.
      - minor

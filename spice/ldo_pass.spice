@@ -30,7 +30,7 @@ xbuf_cas gate vbc bufs VIN sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2
 xrep_cg rep_top vbuf rep_x VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ half of xbuf_cg
 xrep_sink rep_x ib rep_degen VSS sky130_fd_pr__nfet_01v8 w=75 l=3 nf=10 ad=21.75 as=21.75 pd=155.8 ps=155.8 $ half of xbuf_sink
 xrep_degen1 rep_degen rep_degen_mid VSS sky130_fd_pr__res_high_po w=5.73 l=38.6 $ twice xbuf_degen
-xrep_degen2 rep_degen_mid VSS VSS sky130_fd_pr__res_high_po w=5.73 l=38.6
+xrep_degen2 rep_degen_mid VSS VSS sky130_fd_pr__res_high_po w=5.73 l=38.6 $ second unit
 xrep_cas rep_top vbc rep_mid VIN sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ half of xbuf_cas
 xrep_pd rep_mid rep_top VIN VIN sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ half of xbuf_src
 

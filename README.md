@@ -190,7 +190,7 @@ The project needs:
 - OpenROAD, Yosys and the OpenROAD flow scripts under $FLOW_HOME, for the sequencer's flow;
 - `signoff`, the project's sign-off command. It runs the benches over the corners, checks the drawn cells and holds every figure to the specification. Its report lies in build/signoff/NAME/report.json, one folder per configuration. The last line of its output is the verdict, and only SIGNOFF PASS is signed off.
 
-Run the main job, the wake at typical (it prints the wake figures and draws VOUT, the DAC code and the VIN current less the load into build/wake_tt_5ma.png):
+Run the main job, the wake at typical (it prints the wake figures and draws VOUT, the DAC code and the VIN current less the load into build/wake_tt_5ma.png). From a fresh clone it takes about two minutes, because it first builds the sequencer library and the layouts, extracts the drawn cells and then runs a 30 us transient of the whole regulator:
 
 ```
 make wake

@@ -20,9 +20,9 @@ Every figure below was printed by `signoff sim signoff/eldstep_ldo.toml bias --c
 
 | Figure | tt | ss_1v62_0c | ss_1v62_85c | ff_1v98_85c | Unit |
 |---|---|---|---|---|---|
-| start_us (EN to tail within 10%) | 1.07 | 1.35 | 1.20 | 0.76 | us |
+| start_us (EN to tail within 10%) | 1.07 | 1.34 | 1.21 | 0.76 | us |
 | bias_ok_us | 1.80 | 2.39 | 1.81 | 1.23 | us |
-| ok_after_start_us | 0.74 | 1.05 | 0.61 | 0.47 | us |
+| ok_after_start_us | 0.73 | 1.05 | 0.61 | 0.47 | us |
 | tail_at_ok_pct | 100.2 | 100.2 | 100.2 | 100.2 | % |
 | reentry_ok_us | 1.50 | 2.03 | 1.51 | 1.08 | us |
 | reentry_tail_at_ok_pct | 100.2 | 100.2 | 100.3 | 100.4 | % |
@@ -33,17 +33,17 @@ Every figure below was printed by `signoff sim signoff/eldstep_ldo.toml bias --c
 
 With the ldo_bias of commit 2e4d874 in the same bench (a copy of the tree, same command), bias_ok rose 0.15 us (tt), 0.30 us (ss_1v62_0c), 0.26 us (ss_1v62_85c) and 0.10 us (ff_1v98_85c) after EN, with the tail under 0.1% of final. After the 1 us EN low pulse it rose with the tail at 8 to 11% of final. The replica costs 0.4 to 0.6 uA of bias current. The off current is unchanged.
 
-The whole-circuit wake was run with `signoff sim signoff/eldstep_ldo.toml wake --corner CORNER --at iload=0.0005,0.005 --samples 0`.
+The whole-circuit wake, from the whole run `signoff run signoff/eldstep_ldo.toml` of commit 6f401f0 (build/signoff/eldstep_ldo):
 
 | Figure | tt, 0.5 mA | tt, 5 mA | ss_1v62_0c, 0.5 mA | ss_1v62_0c, 5 mA | Limit |
 |---|---|---|---|---|---|
-| t_reg_us | 22.60 | 22.61 | 23.47 | 23.49 | 25 |
+| t_reg_us | 22.60 | 22.62 | 23.50 | 23.52 | 25 |
 | overshoot_mv | < 0.001 | < 0.001 | 0.005 | 0.006 | 20 |
-| iin_peak_ma | 0.94 | 5.14 | 0.95 | 5.07 | 8 at 5 mA |
-| iq_ua | 70.9 | 70.8 | 62.8 | 62.8 | 120 at tt, 0.5 mA |
+| iin_peak_ma | 0.80 | 5.11 | 0.75 | 5.06 | 8 at 5 mA |
+| iq_ua | 69.4 | 69.4 | 59.7 | 59.7 | 120 at tt, 0.5 mA |
 | ramp_steps | 16 | 16 | 16 | 16 | 16 |
 
-At ss_1v62_0c bias_ok now comes 2.1 us later than before, and the wake keeps 1.5 us against the wake_time limit.
+At ss_1v62_0c bias_ok now comes 2.1 us later than before, and the wake keeps 1.48 us against the wake_time limit.
 
 ## Rows
 

@@ -88,3 +88,7 @@ With other runs sharing the machine, the model bench took 13 min 52 s at tt and 
 ## Hot corners
 
 At ff_1v98_85c the re-entry comparison misses its row. `signoff sim signoff/eldstep_ldo.toml model --corner ff_1v98_85c --at iload=0.005 -j 1` gave reentry_difference_mv = 451.7, with every other model row met (code_error_mv 0.195, wake_us 21.85, noise_uvrms 124.2). The waveforms agree within 3 mV until the park, but the model leaves SD held at 15.25 us and the transistors at 15.33 us, one CLK period later. The bias_ok delay after the short EN low lands within a small part of a CLK period of an edge at this corner, so the table's few nanoseconds of error pick the earlier edge, and the clamp's discharge of about 5 V/us then differs by up to 0.45 V. The whole run of `signoff run signoff/eldstep_ldo.toml` gave 451.6 mV at ff_1v98_85c and 338.1 mV at ss_1v62_85c, with 21.1 mV at tt and 17.7 mV at ss_1v62_0c, and ss_1v62_85c was not examined further. The row stays in signoff/pending until the model's release edge follows the transistors at every corner.
+
+## Buffer sweep at 1.98 V
+
+The first whole run failed the model bench at ff_1v98_85c with "buffer.dat: the sweep is not a whole grid". The gate sweep ran from 0 to VIN in 50 mV steps, and at 1.98 V ngspice stops at 1.95 V, while the reader expected a point at 2.0 V. The sweep now ends on the last whole step under VIN in both the deck and the reader (buffer_gates in model/calibrate.py), and a test reads a 1.98 V grid.
