@@ -448,3 +448,10 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
      - 0.006 mm2 for the EA, bias and supervisor, 0.04 mm2 in all.
      - layout of the whole regulator
      - Open, with the drawn regulator.
+   * - R42
+     - Documents misstated dropout, one DAC line per step and the STROBE width, and were
+       silent on EN high while VIN rises.
+     - minor
+     - README and datasheet corrected; EN low until VIN is in range.
+     - reading
+     - Met.
