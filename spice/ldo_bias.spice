@@ -62,10 +62,10 @@ xrsense16 sense_r15 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=17.1
 xready_bias replica_gate ib_ea VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ eighth of the ib diode
 xready_diode replica_gate replica_gate VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail diode density
 xready_cap VIN replica_gate VIN VIN sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5 $ 1.7 x the tail's area per current
-xready_copy ready replica_gate VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stands for the tail
-xready_sink ready ib_ea VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xready_bias
-xready_reset replica_gate EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ replica reset
-xready_off ready en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size
+xready_copy ready replica_gate VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xready_diode, so it carries the replica's current 1:1
+xready_sink ready ib_ea VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xready_bias, so ready rises once the replica passes half its final current
+xready_reset replica_gate EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum size, as it only pulls replica_gate to VIN while EN is low
+xready_off ready en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, as it only holds ready low while EN is low
 
 * LOGIC
 * L 1 inputs for low leakage
