@@ -36,8 +36,8 @@ Review of the plan
        park at the conduction edge still lost code 0, so the park sits near the current
        that code 0 needs, into a VOUT clamp (note on the lost first code).
      - wake (step_0_lsb, ramp_steps), testmode (code 0)
-     - Met. Step 0 is 0.63 to 0.81 LSB and all 16 steps are good at every corner and load
-       (wake).
+     - Met. Step 0 is 0.68 to 0.79 LSB and all 16 steps are good at every corner and load
+       (wake, step_0_lsb, in the signoff run at commit 367ee62).
    * - R2
      - SD lasted 1.25 us while the bias may take 2 us from a dead state, and with the
        folding sinks up before the loads the EA could drag the gate to VSS with the loop
@@ -46,8 +46,7 @@ Review of the plan
      - The bias powers down with EN and raises bias_ok at half of its final current. The
        SD wait counts from bias_ok with the gate parked.
      - bias (start_us), wake from a dead bias (t_reg_us, iin_peak_ma)
-     - Met. Bias start 0.36 to 0.59 us (bias). VOUT is within 2% 20.6 to 21.5 us after EN,
-       and VIN peaks at 5.12 mA at 5 mA (wake).
+     - Met: bias_startup, wake_time and inrush at every corner (results table).
    * - R3
      - With CLK stopped, EN low never reached SD, and with VIN ramping under EN high the
        flops could start in NM with VOUT at 0 V.
@@ -56,7 +55,8 @@ Review of the plan
        two flops, and every output is a register.
      - logic (reset_unknowns and reset_wrong in Icarus), bias (VIN ramp with EN high)
      - Met. No unknown and no wrong output in any reset case (logic). bias_ok rises on the
-       slow VIN ramp with EN high at every corner (bias).
+       slow VIN ramp with EN high at every corner (bias). That ramp still runs the staircase
+       below the input range, so EN must stay low until VIN is in range (R42).
    * - R4
      - The reference on the EA's non-inverting input gives positive feedback with a PMOS
        pass device, and VOUT latches at a rail.
@@ -72,9 +72,9 @@ Review of the plan
      - gm1/Cc and the output pole set for the worst corner, the feedback pole above
        10 MHz, and the step's ringing counted in the handover budget.
      - loop (pm_deg), wake (overshoot_mv)
-     - Met. NM phase margin at least 65.2 degrees (loop, ff_1v98_85c, 0.5 mA). Handover
-       overshoot under 0.001 mV (wake). gm2 at 0.5 mA and 85 C is short of the 8 mS of the
-       plan, which the margin absorbs (note on pass device sizing).
+     - Met: nm_phase_margin and handover_overshoot at every corner (results table). gm2 at
+       0.5 mA and 85 C is short of the 8 mS of the plan, which the margin absorbs (note on
+       pass device sizing).
    * - R6
      - At code 0 with the 0.5 mA load the pass device carries 31 uA, the output pole falls
        under the crossover and code 0 rings.
@@ -82,8 +82,7 @@ Review of the plan
      - A 200 uA SS bleeder on VOUT for codes 0 to 7, loop points in SS held to 45 degrees
        by a project row, and codes 0 to 3 held 6 us in test mode.
      - loop (ss_pm_deg), testmode (code_error_mv)
-     - Met. SS margin at least 54.3 degrees over codes 0, 1, 3 and 9 (loop, ff_1v98_85c,
-       0.5 mA).
+     - Met: ss_phase_margin over codes 0, 1, 3 and 9 at every corner (results table).
    * - R7
      - Sized at the hot slow corner only, the pass device carries about 2.5 mA at
        ss_1v62_0c with its gate at 0.35 V.
@@ -93,7 +92,7 @@ Review of the plan
      - ldo_pass_dc block bench at both slow corners, wake at ss_1v62_0c and 5 mA
      - Met. 2304/0.18 um needs 0.624 V of gate at ss_1v62_0c and 0.786 V at ss_1v62_85c
        for 5.1 mA (``signoff sim benches/blocks/blocks.toml ldo_pass_dc --corner CORNER``).
-       The wake at ss_1v62_0c and 5 mA regulates in 21.5 us with 16 good steps.
+       The wake meets wake_time and ramp at ss_1v62_0c and 5 mA (results table).
    * - R8
      - 40 clocked full-circuit transients and a DNL fault over 20 samples would take CI
        past 30 minutes.
@@ -108,7 +107,7 @@ Review of the plan
      - minor
      - Size with the gate at 0.6 V or above.
      - load_step (undershoot_mv)
-     - Met. Undershoot at most 160 mV (load_step, ss_1v62_85c).
+     - Met: load_undershoot at every corner (results table).
    * - R10
      - The lvt pair with its well on VIN leaves 0 to 0.2 V of input range at ss_1v62_0c.
      - minor
@@ -127,8 +126,8 @@ Review of the plan
      - ldo_dac_levels block bench, testmode, wake (overshoot_mv)
      - Met. The DAC's worst code is 1.21 mV off (n+1)/16 of VREF at the mux output
        (``signoff sim benches/blocks/blocks.toml ldo_dac_levels --corner ss_1v62_85c``,
-       dac_error_mv), test-mode code error at most 2.49 mV (testmode, ss_1v62_0c, 5 mA),
-       handover overshoot under 0.001 mV (wake).
+       dac_error_mv). code_error and handover_overshoot are met at every corner (results
+       table).
    * - R12
      - A 30 kOhm unit at 0.69 um needs about 62.5 um, not 60 um.
      - minor
@@ -177,14 +176,14 @@ changes 1, 2, 4 and 5 were found sound. The review added these findings:
      - A 4.4 pF feed-forward capacitor across the upper divider leg, the SS row over codes
        0, 1, 3 and 9, and later a smaller input pair (R17).
      - loop (ss_pm_deg)
-     - Met. At least 54.3 degrees (loop, ff_1v98_85c, 0.5 mA).
+     - Met: ss_phase_margin at every corner (results table).
    * - R15
      - The note on the lost first code quoted step 0 against VOUT at time zero, not against
        VOUT at the end of the park, and so overstated the margin.
      - minor
      - Note corrected. Steps are counted from the end of the park.
      - wake (step_0_lsb)
-     - Met. 0.63 to 0.81 LSB (wake).
+     - Met. 0.68 to 0.79 LSB (wake, in the signoff run at commit 367ee62).
    * - R16
      - With EN high and CLK stopped during the park, the pass device feeds the VOUT clamp for
        as long as CLK stays stopped, a fraction of a mA.
@@ -216,8 +215,8 @@ Review of the first transistor cut
        and the Y taps settle faster (notes on ramp tracking and on the pair and the Y taps).
      - wake (track_dnl_lsb) at every corner and both loads (ramp_tracking), and under 20
        samples at ss_1v62_85c and 5 mA (ramp_tracking_mismatch)
-     - Met. At most 0.105 LSB on the nominal runs (ss_1v62_85c, 5 mA) and 0.122 LSB over the
-       20 samples (sample 8). The aim of 0.1 LSB is met at every point but that one.
+     - Met: ramp_tracking at every corner and load and ramp_tracking_mismatch over the 20
+       samples (results table).
    * - R18
      - The EA's offset under mismatch (sigma 2.2 mV at VOUT) on top of the 4.23 mV of
        systematic error left little margin on code_error.
@@ -227,7 +226,9 @@ Review of the first transistor cut
        the drop of VREF's source and the load regulation (note on the EA offset under
        mismatch).
      - testmode under 20 samples at tt and ss_1v62_0c, 5 mA (code_error_mismatch)
-     - Met. At most 7.32 mV (ss_1v62_0c, sample 8). Nominal code error at most 2.49 mV.
+     - Open. code_error is met at every corner, but the current buffer of R24 added an
+       offset, and code_error_mismatch misses at ss_1v62_0c and is pending (results table,
+       note on buffer mismatch).
    * - R19
      - At ss_1v62_0c in NM the tail device and the load mirror had 75 and 78 mV, under the
        4 UT that weak-inversion saturation needs.
@@ -235,7 +236,7 @@ Review of the first transistor cut
      - A short, wide pair lowers the tail node, and a narrow cascode bias diode gives the
        mirror more drain voltage (note on EA headroom, with the operating-point table).
      - ea_op (sat_margin_mv) at every corner (ea_headroom)
-     - Met. Every EA device keeps at least 16.8 mV above 4 UT (ea_op, ss_1v62_0c, 5 mA).
+     - Met: ea_headroom at every corner (results table). It misses at one crossing (R31).
    * - R20
      - The DAC's X string drew 5 uA from VREF in every state, EN low included.
      - minor
@@ -285,8 +286,8 @@ Findings of the later work
        common-centroid row, so each string's centroid is at the array's centre.
      - ``signoff run signoff/ldo_dac.toml`` (dac_dnl, 20 samples) and
        ``signoff run signoff/ldo_mux.toml`` (handover_step)
-     - Met. Both end in SIGNOFF PASS: dac_dnl at most 0.048 LSB (ss_1v62_85c), handover
-       step at ref_ea at most 6.40 mV (ff_1v98_85c).
+     - Met. Both end in SIGNOFF PASS, with dac_dnl and handover_step met at every corner
+       (results table).
 
 Review of the finished design
 -----------------------------
@@ -449,8 +450,8 @@ supervisor and the step count, which are not built yet, and R41 concerns the dra
      - layout of the whole regulator
      - Open, with the drawn regulator.
    * - R42
-     - Documents misstated dropout, one DAC line per step and the STROBE width, and were
-       silent on EN high while VIN rises.
+     - Documents misstated dropout, one DAC line per step and the STROBE width, and
+       omitted EN high while VIN rises (its note).
      - minor
      - README and datasheet corrected; EN low until VIN is in range.
      - reading
